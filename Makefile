@@ -33,10 +33,13 @@ sim: $(VENV)/ready layout
 	signoff sim signoff/hoomax.toml sine --corner $(CORNER) || [ $$? -eq 1 ]
 	$(PYTHON) -m hoomax.plot $(CORNER) build/signoff/hoomax.sim.rectify/spec/rectify/$(CORNER)/rectify.raw build/rectify_$(CORNER).png
 
-# committed plot of doc/, made from the tt run of make sim
+# committed plots of doc/, made from tt runs with the extracted core.
+# signoff sim exits 1 on a missed row, which is printed, so only worse stops here.
 plots:
 	$(MAKE) sim CORNER=tt
 	cp build/rectify_tt.png doc/rectify_tt.png
+	signoff sim signoff/hoomax.toml static sine noise loops --corner tt -j 2 --out build/plots || [ $$? -eq 1 ]
+	$(PYTHON) -m hoomax.plot tt --runs build/plots/spec --into doc
 
 # what CI runs
 test: pytest signoff pending

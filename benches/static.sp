@@ -25,6 +25,7 @@ VL    vl   0    1.2
 
 .control
 dc ict -20u 20u 0.5u
+write static.raw i(vo) i(vm)
 let error = 1e9 * abs(i(vo) - abs(i(vm)))
 meas dc error_na max error
 meas dc zero_error_na find error at=0

@@ -49,11 +49,12 @@ def check_log(log, returncode, deck):
 # ----------------------------------------------------------------------------
 # Channel testbench
 # ----------------------------------------------------------------------------
-# The input is the parameter iin, so a bench can alter the source or the
-# parameter. The load is the one the specification gives for IOUT.
+# The DC input is the parameter iin, so a bench can alter the source or the
+# parameter. A transient sees the sine of amplitude and frequency in place of
+# the DC value. The load is the one the specification gives for IOUT.
 
 CHANNEL_BENCH = """\
-.param iin=0
+.param iin=0 amplitude=0 frequency=10k
 
 * supply, and the reference from its own bench supply
 VDD   vdd  0    {vdd}
@@ -62,7 +63,7 @@ IREF  vref iref 10u
 RREF  vref iref 10meg
 
 * current-transformer model, Norton
-ICT   inn  inp  dc {iin}
+ICT   inn  inp  dc {iin} sin(0 {amplitude} {frequency} 0 0 0)
 RCT   inp  inn  100k
 CINP  inp  0    1p
 CINN  inn  0    1p
