@@ -8,11 +8,13 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
+LINEARITY := build/linearity
+
 CROSSINGS        := build/crossings
 CROSSING_BENCHES := static headroom loops startup
 CROSSING_JOBS    ?= 2
 
-.PHONY: sim plots test pytest signoff pending crossings clean layout layout-plot
+.PHONY: sim plots linearity test pytest signoff pending crossings clean layout layout-plot
 
 # project Python environment, so that HOME and the system's packages are never read
 export PIP_NO_CACHE_DIR             := 1
@@ -40,6 +42,18 @@ plots:
 	cp build/rectify_tt.png doc/rectify_tt.png
 	signoff sim signoff/hoomax.toml static sine noise loops --corner tt -j 2 --out build/plots || [ $$? -eq 1 ]
 	$(PYTHON) -m hoomax.plot tt --runs build/plots/spec --into doc
+	$(MAKE) linearity
+	$(MAKE) layout-plot
+
+# model's fine DC sweep at every corner, each from the model bench's fit at
+# that corner. A run that fails leaves no parameter file, which stops the plot.
+linearity: $(VENV)/ready layout
+	rm -rf $(LINEARITY)
+	@mkdir -p $(LINEARITY)
+	@for corner in $$($(PYTHON) -c 'from hoomax.plot import corner_names; print(*corner_names())'); do \
+	  signoff sim signoff/hoomax.toml model --corner $$corner --out $(LINEARITY)/$$corner > $(LINEARITY)/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m hoomax.linearity $(LINEARITY) doc/linearity.png doc/linearity.txt
 
 # what CI runs
 test: pytest signoff pending
