@@ -285,17 +285,11 @@ def fit_core(records):
     if len(sweeps) != len(CORE_SWEEPS):
         raise BenchError(f"model_core_dc.raw holds {len(sweeps)} plots, not {len(CORE_SWEEPS)}")
 
-    # each wider sweep adds only the points beyond the finer ones
-    d, iout, covered = [], [], 0.0
-    for sweep in sweeps:
-        half = model.difference(sweep["i(va)"].real, sweep["i(vb)"].real)
-        outside = np.abs(half) > covered
-        d.append(half[outside])
-        iout.append(sweep["i(vo)"].real[outside])
-        covered = float(np.max(np.abs(half)))
-    d, iout = np.concatenate(d), np.concatenate(iout)
-    order = np.argsort(d)
-    shape = fit.core_shape(d[order], iout[order])
+    d, iout = fit.nested_sweeps([
+        (model.difference(sweep["i(va)"].real, sweep["i(vb)"].real), sweep["i(vo)"].real)
+        for sweep in sweeps
+    ])
+    shape = fit.core_shape(d, iout)
 
     runs = records["model_core_go.raw"].plots
     if len(runs) != len(CONDUCTANCE_AT):

@@ -339,3 +339,30 @@ simulated with it extracted.
   them as units of XTD, XPQ and XSA. They are now separate unit instances
   (XT1 to XT4, XISR1 and XISR2, XTK1 and XTK2, XSR1 to XSR5). The drawn
   geometry is unchanged, and LVS matches.
+
+8. Model bench
+==============
+
+Two failures were met while the model bench was built. Its figures are
+from ``signoff sim signoff/hoomax.toml model --corner tt`` runs of
+2026-12-25.
+
+- The first runs took 144 s and 137 s at tt, against the plan's 120 s.
+  Under the simulator settings of the sign-off (HSPICE compatibility mode),
+  every DC point of the extracted core converges only after gmin stepping,
+  about 0.2 s a point, and the core deck swept 533 points. The same deck
+  run by hand without that mode took 4 s. The mode is kept, since the
+  sign-off sets it, and the core's transfer is now swept in 10 nA steps
+  only within 0.2 µA of zero, in 0.1 µA steps to 2 µA and in 1 µA steps
+  beyond, with the output conductance at seven inputs. The run takes 56 s,
+  and the fit residual of the core is 0.19 nA.
+- The noise decks read the spectrum with ``setplot noise1``, as the noise
+  bench does, and failed because the plot numbers of ngspice count the
+  earlier analyses of the deck. The decks now take the plot before the
+  integrated noise (``setplot previous``), and the reader checks its name.
+
+The model puts the chain's one pole ahead of the rectifying core. It gives
+a 1 MHz ratio of 0.989 at tt, where the transistors give 0.993. The model's
+pole is a small-signal figure taken at +10 µA, and the model holds no
+large-signal hand-over, so the difference was not analysed further and the
+1 MHz ratio is quoted from the transistors only.

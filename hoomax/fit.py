@@ -54,6 +54,22 @@ def record(name, sweep, *values, low=None, high=None, points=8):
     return (sweep, *arrays)
 
 
+def nested_sweeps(sweeps):
+    """One rising record from sweeps given finest first, each wider one adding only its points beyond."""
+    inputs, outputs, covered = [], [], -1.0
+    for sweep, values in sweeps:
+        sweep, values = np.asarray(sweep), np.asarray(values)
+        if sweep.size == 0 or sweep.shape != values.shape:
+            raise FitError("nested sweeps: a sweep is empty or its vector has another length")
+        outside = np.abs(sweep) > covered
+        inputs.append(sweep[outside])
+        outputs.append(values[outside])
+        covered = max(covered, float(np.max(np.abs(sweep))))
+    inputs, outputs = np.concatenate(inputs), np.concatenate(outputs)
+    order = np.argsort(inputs)
+    return inputs[order], outputs[order]
+
+
 # ----------------------------------------------------------------------------
 # Input block
 # ----------------------------------------------------------------------------

@@ -237,3 +237,16 @@ def test_response_without_lag_fails():
     frequency = np.logspace(3, 8, 101)
     with pytest.raises(fit.FitError, match="pole"):
         fit.pole(frequency, np.ones(frequency.size, dtype=complex), 3e6)
+
+
+def test_nested_sweeps_keep_each_point_once():
+    fine = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+    coarse = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
+    d, values = fit.nested_sweeps([(fine, fine * 10), (coarse, coarse * 10)])
+    assert list(d) == [-1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0]
+    assert list(values) == list(d * 10)
+
+
+def test_nested_sweeps_refuse_a_short_vector():
+    with pytest.raises(fit.FitError, match="length"):
+        fit.nested_sweeps([(np.arange(5.0), np.arange(4.0))])

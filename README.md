@@ -53,7 +53,9 @@ schematics.
 
 Every channel figure below comes from the transistors with the drawn
 hoomax_core extracted (capacitance only) and the schematics of hoomax_bias
-and hoomax_input. No figure comes from a model yet. All come from one
+and hoomax_input, except the two model rows, which come from the channel
+model fitted by the model bench from block runs with the same netlists.
+All come from one
 `signoff run signoff/hoomax.toml` on 2026-12-25, whose table is written to
 build/signoff/hoomax/spec/table.md, except core_static, which comes from
 `signoff run signoff/hoomax_core.toml` on the same day. The tt column is the
@@ -76,7 +78,8 @@ typical corner, and the worst column is the worst of the five locked corners
 | pm_wilson | ≥ 45° | 57.2° | 53.3°, ff_cold | met | extracted core |
 | startup, 50 µs after a 10 µs ramp | ≤ 400 nA | 54.4 nA | 83.8 nA, ff_hot | met | extracted core |
 | supply_current | ≤ 600 µA | 467 µA | tt only | met | extracted core |
-| model_agreement | ≤ 100 nA | not built | | **open** | none |
+| model_agreement, model against transistors, 10 kHz mean | ≤ 100 nA | 0.25 nA | tt only | met | model and extracted core |
+| model_static_error (project row), model's sweep in 10 nA steps | ≤ 400 nA | 73.2 nA | 122.4 nA, ff_hot | met | model |
 | core_area, bounding box | reported | 29786 µm² | | reported only | drawn core, LVS run |
 | core_static, hoomax_core alone | ≤ 400 nA | 65.3 nA | 106.8 nA, ff_hot | met | extracted core |
 | headroom (project row) | ≥ 0.2 V | 0.445 V | 0.206 V, ff_hot | met | extracted core |
@@ -86,20 +89,23 @@ typical corner, and the worst column is the worst of the five locked corners
 | overload_recovery (project row) | ≤ 5 µs | 0.028 µs | 0.071 µs, ss_hot | met | extracted core |
 
 The offset bench also prints the mean and the sigma of the signed zero-input
-current over its 30 samples, 0.230 µA and 0.248 µA at tt. The crossings of
-the ranges (ss_cold at 3.6 V, ff_hot at 3.0 V and the passives against the
-transistors) are run outside CI by `make crossings` and recorded in
+current over its 30 samples, 0.230 µA and 0.248 µA at tt. The model bench
+prints its fitted parameters and its residuals, and the model's 10 kHz mean
+is 12.7910 µA at tt against 12.7907 µA from the transistors. `make
+linearity` sweeps the model at every corner and recorded a worst static
+error of 122.4 nA at ff_hot on 2026-12-25 (doc/linearity.txt). The crossings
+of the ranges (ss_cold at 3.6 V, ff_hot at 3.0 V and the passives against
+the transistors) are run outside CI by `make crossings` and recorded in
 doc/design_notes.rst, section 6. Every row of their four benches is met
 there.
 
-Both runs were repeated by .ci/run on a clean clone on 2026-12-25, with the
-same figures. The channel run ended SIGNOFF OPEN, since every failed item
-stands in signoff/pending with its reason, and the run of
-signoff/hoomax_core.toml ended SIGNOFF PASS, with zero DRC errors and a
-matching LVS. The rectified 10 kHz sine at tt is plotted in
-doc/rectify_tt.png, made by `make plots` (hoomax/plot.py) from the tt run of
-`make sim` on 2026-12-25 with the extracted core, and the drawn core in doc/hoomax_core_layout.png, made by
-`make layout-plot`.
+The channel run ended SIGNOFF PASS, with both circuit faults caught at every
+corner, and the run of signoff/hoomax_core.toml ended SIGNOFF PASS, with
+zero DRC errors, a matching LVS and the layout fault caught. signoff/pending
+holds no open item. The datasheet, doc/datasheet.rst, gives every figure
+with its minimum, typical and maximum over the corners, the model's
+parameters and its agreement with the transistors, and the main curves,
+which `make plots` draws from tt runs with the extracted core.
 
 ## Sign-off
 
@@ -132,7 +138,8 @@ other targets are listed in the next table.
 |---|---|
 | `make layout` | draws hoomax_core with layout/hoomax_core.py into build/gds/hoomax_core.gds, using the pip klayout package of build/venv |
 | `make layout-plot` | redraws doc/hoomax_core_layout.png from that GDS |
-| `make plots` | redraws doc/rectify_tt.png from the tt run of `make sim` |
+| `make plots` | redraws every plot of doc/: rectify_tt.png from the tt run of `make sim`, the transfer, sine, noise and loop-gain plots from tt runs of their benches in build/plots, then runs `make linearity` and `make layout-plot` |
+| `make linearity` | runs the model bench at the five corners and sweeps the model from -20 to +20 µA in 10 nA steps, writing doc/linearity.png and the record doc/linearity.txt |
 | `make crossings` | runs the static, headroom, loops and startup benches at the crossings of the ranges, outside CI, and collects build/crossings/values.csv |
 | `make pending` | prints signoff/pending |
 
@@ -153,9 +160,9 @@ The ports of the top-level subcircuit hoomax are listed in the next table.
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the top level hoomax.spice |
-| benches/ | one ngspice deck per bench, with Python post scripts, and the headroom and loops command benches |
-| hoomax/ | measurement code: raw-file reader, half-cycle means, Tian loop gain, probe insertion, plots |
+| benches/ | one ngspice deck per bench, with Python post scripts, and the headroom, loops and model command benches |
+| hoomax/ | measurement code and the channel model: raw-file reader, half-cycle means, Tian loop gain, probe insertion, model and its fits, linearity sweep, plots |
 | layout/ | klayout.db script of the drawn hoomax_core |
 | tests/ | pytest suite, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the channel and of the drawn core, copies of the locked limits, open items, the crossed-passives generator |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, plots and the linearity record |
