@@ -271,6 +271,8 @@ def fit_input(records):
     admittance = -y["i(va)"]
     index = int(np.argmin(np.abs(frequency - CAPACITANCE_AT)))
     conductance = float(admittance.real[0])
+    if not conductance > 0:
+        raise BenchError(f"output conductance at A is {conductance:g} S, not positive")
     capacitance = float(admittance.imag[index] / (2 * np.pi * frequency[index]))
     if not capacitance > 0:
         raise BenchError(f"output capacitance at A is {capacitance:g} F, not positive")
@@ -294,9 +296,12 @@ def fit_core(records):
     runs = records["model_core_go.raw"].plots
     if len(runs) != len(CONDUCTANCE_AT):
         raise BenchError(f"model_core_go.raw holds {len(runs)} plots, not {len(CONDUCTANCE_AT)}")
+    voltage = runs[0].scale.real
+    if any(run.scale.size != voltage.size or np.any(run.scale.real != voltage) for run in runs):
+        raise BenchError("the conductance runs of model_core_go.raw sweep different IOUT voltages")
     levels = [float(np.mean(model.difference(run["i(va)"].real, run["i(vb)"].real))) for run in runs]
     conductance = fit.core_conductance(
-        runs[0].scale.real, levels, [run["i(vo)"].real for run in runs], OUTPUT_LOW, OUTPUT_HIGH
+        voltage, levels, [run["i(vo)"].real for run in runs], OUTPUT_LOW, OUTPUT_HIGH
     )
 
     ac = only(records, "model_core_ac.raw", "ac analysis")
@@ -310,11 +315,6 @@ def fit_core(records):
 # ============================================================================
 # Main
 # ============================================================================
-
-def figures(prefix, values):
-    for name, value in values.items():
-        print(f"{prefix}{name} = {value:.6g}")
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -342,8 +342,7 @@ def main():
         common = 0.5 * (branches.values["i1_dc"] + branches.values["i2_dc"])
 
         # hoomax_core alone, driven as the input block drives it
-        resistance = 1.0 / input_conductance if input_conductance > 0 else 1e12
-        drive = (header, cells, common, resistance, input_capacitance)
+        drive = (header, cells, common, 1.0 / input_conductance, input_capacitance)
         records = simulate(folder, "model_core", core_deck(*drive),
                            ["model_core_dc.raw", "model_core_go.raw"])
         records |= simulate(folder, "model_core_ac", core_ac_deck(*drive),
