@@ -82,20 +82,25 @@ write model_sine.raw i(vo)
 """
 
 
-# KLU breaks .noise, so the noise decks name the sparse solver, which is too
-# slow for the DC sweeps of the extracted core. Each block has a deck of each.
+# KLU breaks .noise, so only the noise decks name the sparse solver.
 SPARSE = "\n.options sparse\n"
 
 
-def input_circuit(header, cells, level_a, level_b, solver=""):
-    """hoomax_input with the CT model on its inputs and A and B held at the core's levels."""
+def block_bench(header, cells, solver):
+    """Models, cells, supplies and the bias tree that every block deck starts with."""
     return f"""\
 .include {header}
 .include {cells}
 {solver}
 {SUPPLY}
 XBIAS vdd  0    iref vbn vbnc vbp vbpc                   hoomax_bias
+"""
 
+
+def input_circuit(header, cells, level_a, level_b, solver=""):
+    """hoomax_input with the CT model on its inputs and A and B held at the core's levels."""
+    return f"""\
+{block_bench(header, cells, solver)}
 * current-transformer model, Norton, VM reads the source current
 ICT   inn  ict  dc 0 ac 1
 VM    ict  inp  0
@@ -105,7 +110,9 @@ CINN  inn  0    1p
 
 XDUT  vdd  0    inp inn a b vbn vbnc vbp vbpc            hoomax_input
 
-* the core's inputs at their zero-input levels
+* The core's inputs are held at their zero-input levels. The fold outputs are
+* cascodes of some 13 nS (input_gout_ns), so the core's own input impedance
+* would move I1 and I2 by a few nA at most.
 VA    a    0    {level_a:.6f} ac 0
 VB    b    0    {level_b:.6f}
 """
@@ -156,12 +163,7 @@ write model_input_noise.raw onoise_spectrum
 def core_circuit(header, cells, common, resistance, capacitance, load, solver=""):
     """hoomax_core fed with the input block's standing current, output resistance and capacitance."""
     return f"""\
-.include {header}
-.include {cells}
-{solver}
-{SUPPLY}
-XBIAS vdd  0    iref vbn vbnc vbp vbpc                   hoomax_bias
-
+{block_bench(header, cells, solver)}
 * branch currents Idc - d into A and Idc + d into B, d set by VIN in volts
 VIN   iin  0    0 ac 1
 BA    vdd  sa   i = {common:.6e} - v(iin)

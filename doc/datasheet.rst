@@ -86,7 +86,7 @@ The ports of the subcircuit hoomax are listed in the next table.
      - 10 µA reference current into the pin, pin at about one NMOS Vgs
    * - INP, INN
      - input
-     - current-transformer terminals, held at about 1.08 V, full scale
+     - current-transformer terminals, held at about 1 V, full scale
        ±20 µA
    * - IOUT
      - output
@@ -175,6 +175,49 @@ command labels every row of this configuration "on the schematic", because
 the configuration judges the leaf cells as listed. The netlist that each
 bench simulated holds the extracted hoomax_core, as the run's cells.spice
 files show.
+
+The specification gives the zero-input offset, the dynamic range and the
+phase margins on the schematic. The sign-off judges them with the extracted
+core, as it does every row, and the schematic figures are given in the next
+table. They come from ``signoff sim signoff/hoomax.toml offset --corner tt
+--schematic --samples 30`` and ``signoff sim signoff/hoomax.toml noise loops
+--schematic`` at each corner, run outside CI on 2026-12-25, with the
+schematic of hoomax_core and its estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Row, schematic
+     - Min
+     - Typ
+     - Max
+     - Limit
+   * - zero-input output, mean + 3σ of 30 samples, µA
+     -
+     - 1.009
+     -
+     - ≤ 1.2
+   * - zero-input output, mean and σ of the samples, µA
+     -
+     - 0.251, 0.253
+     -
+     - reported
+   * - dynamic range, dB
+     - 70.48
+     - 70.90
+     - 71.23
+     - ≥ 60
+   * - phase margin, regulated-cascode loops, degrees
+     - 85.6
+     - 85.6
+     - 85.8
+     - ≥ 55
+   * - phase margin, modified-Wilson loop, degrees
+     - 52.4
+     - 56.6
+     - 61.5
+     - ≥ 45
 
 5.2 Transfer accuracy
 ---------------------
@@ -520,7 +563,7 @@ since it holds the small-signal pole and no large-signal hand-over, so the
 -------------
 
 ``make linearity`` runs the model bench at each corner and sweeps the model
-from -20 to +20 µA in 10 nA steps. Its run of 2026-12-25 02:50 UTC, recorded
+from -20 to +20 µA in 10 nA steps. Its run of 2026-12-25 03:17 UTC, recorded
 in doc/linearity.txt, gives a worst static error of 122.4 nA at ff_hot and
 73.2 nA at tt. The project row model_static_error holds the same figure to
 400 nA at every corner in the sign-off run (27.6 to 122.4 nA), so that a

@@ -343,7 +343,7 @@ simulated with it extracted.
 8. Model bench
 ==============
 
-Two failures were met while the model bench was built. Its figures are
+Three failures were met while the model bench was built. Its figures are
 from ``signoff sim signoff/hoomax.toml model --corner tt`` runs of
 2026-12-25.
 
@@ -360,6 +360,13 @@ from ``signoff sim signoff/hoomax.toml model --corner tt`` runs of
   bench does, and failed because the plot numbers of ngspice count the
   earlier analyses of the deck. The decks now take the plot before the
   integrated noise (``setplot previous``), and the reader checks its name.
+- The merge of the core's nested DC sweeps kept only the points of each
+  sweep beyond the last one's span, starting from zero, so an input of
+  exactly zero in the finest sweep would have been dropped. Its unit test
+  found this once the merge moved into hoomax/fit.py. In the bench the
+  point at zero input came out at -0.15 aA after the subtraction of the
+  branch currents (tt), so it was kept and no figure changed. The finest sweep
+  is now taken whole.
 
 The model puts the chain's one pole ahead of the rectifying core. It gives
 a 1 MHz ratio of 0.989 at tt, where the transistors give 0.993. The model's

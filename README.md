@@ -89,7 +89,11 @@ typical corner, and the worst column is the worst of the five locked corners
 | overload_recovery (project row) | ≤ 5 µs | 0.028 µs | 0.071 µs, ss_hot | met | extracted core |
 
 The offset bench also prints the mean and the sigma of the signed zero-input
-current over its 30 samples, 0.230 µA and 0.248 µA at tt. The model bench
+current over its 30 samples, 0.230 µA and 0.248 µA at tt. The rows that
+the specification gives on the schematic (zero_offset, dynamic_range and the
+phase margins) were also run with the schematic core outside CI on
+2026-12-25: 1.009 µA, 70.48 dB worst (ff_hot), 85.6° and 52.4° worst
+(ff_cold), all met (datasheet section 5.1). The model bench
 prints its fitted parameters and its residuals, and the model's 10 kHz mean
 is 12.7910 µA at tt against 12.7907 µA from the transistors. `make
 linearity` sweeps the model at every corner and recorded a worst static
