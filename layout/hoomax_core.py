@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from primitives import LAYERS, NMOS, PMOS, RES, array_row, cuts, device_row, label, rect, resistor_row, snap
+from primitives import NMOS, PMOS, RES, array_row, cuts, device_row, label, plot_layout, rect, resistor_row, snap
 
 # ============================================================================
 # Devices
@@ -321,52 +321,9 @@ def part_verticals(part, transform, x, parity):
     return verticals
 
 
-# ============================================================================
-# Plot
-# ============================================================================
-
-PLOT_LAYERS = [
-    ("nwell", "#e8d36a"),
-    ("diff",  "#3a9a3a"),
-    ("tap",   "#1f5f1f"),
-    ("poly",  "#c03030"),
-    ("met2",  "#b04ad0"),
-    ("met3",  "#2aa8b8"),
-    ("capm",  "#555555"),
-]
-
-
-def plot(gds, png):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    layout = db.Layout()
-    layout.read(gds)
-    top = layout.top_cell()
-    figure, axes = plt.subplots(figsize=(12, 3.4))
-    for layer, colour in PLOT_LAYERS:
-        index = layout.find_layer(*LAYERS[layer])
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        polygons = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
-                    for polygon in region.each()]
-        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45, label=layer))
-    box = top.dbbox()
-    axes.set_xlim(box.left, box.right)
-    axes.set_ylim(box.bottom, box.top)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title(f"hoomax_core, {box.width():.1f} um x {box.height():.1f} um")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    figure.tight_layout()
-    figure.savefig(png, dpi=110)
-
-
 def main():
     if sys.argv[1:2] == ["--plot"]:
-        plot(sys.argv[2], sys.argv[3])
+        plot_layout(sys.argv[2], sys.argv[3], (12, 3.4))
         return
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/hoomax_core.gds")
     layout = db.Layout()

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# primitives.py: device rows, guard rings and straps in SKY130
+# primitives.py: device rows, guard rings, straps and layout plots
 # ----------------------------------------------------------------------------
 
 import math
@@ -391,3 +391,46 @@ def resistor_row(layout, name, resistors, min_width=0.0):
     rect(cell, "psdm", grown.left, grown.bottom, grown.right, grown.top)
     pins.append(guard_ring(cell, outer, body))
     return Part(cell, outer.width(), outer.height(), pins, RES)
+
+
+# ============================================================================
+# Plot
+# ============================================================================
+
+PLOT_LAYERS = [
+    ("nwell", "#e8d36a"),
+    ("diff",  "#3a9a3a"),
+    ("tap",   "#1f5f1f"),
+    ("poly",  "#c03030"),
+    ("met2",  "#b04ad0"),
+    ("met3",  "#2aa8b8"),
+    ("capm",  "#555555"),
+]
+
+
+def plot_layout(gds, png, size):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    figure, axes = plt.subplots(figsize=size)
+    for layer, colour in PLOT_LAYERS:
+        index = layout.find_layer(*LAYERS[layer])
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        polygons = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
+                    for polygon in region.each()]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45, label=layer))
+    box = top.dbbox()
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{top.name}, {box.width():.1f} um x {box.height():.1f} um")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(png, dpi=110)
