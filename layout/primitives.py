@@ -420,6 +420,8 @@ def plot_layout(gds, png, size):
     figure, axes = plt.subplots(figsize=size)
     for layer, colour in PLOT_LAYERS:
         index = layout.find_layer(*LAYERS[layer])
+        if index is None:
+            continue
         region = db.Region(top.begin_shapes_rec(index)).merged()
         polygons = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
                     for polygon in region.each()]
