@@ -25,9 +25,4 @@ XS5C  VBPC VBNC NS5  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1   ad=5    as=5 
 XS5   NS5  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit sink
 XPC   VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=2   ad=1.5  as=1.5  pd=7   ps=7    $ W/L 1.5 sets VBPC about 1.6 V below VDD
 
-* estimated wire loads
-CW1   VBN  VSS  40f
-CW2   VBNC VSS  40f
-CW3   VBP  VSS  40f
-CW4   VBPC VSS  40f
 .ends hoomax_bias
