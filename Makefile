@@ -7,6 +7,7 @@ PYTHON  := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+LAYOUTS := hoomax_core hoomax_bias
 
 LINEARITY := build/linearity
 
@@ -81,13 +82,19 @@ crossings: $(VENV)/ready
 	@for run in ss_cold_3v6 ff_hot_3v0 passives; do tail -n +2 $(CROSSINGS)/$$run/spec/values.csv; done > $(CROSSINGS)/values.csv
 	@cat $(CROSSINGS)/values.csv
 
-# drawn hoomax_core, read by signoff/hoomax_core.toml and signoff/hoomax.toml
+# drawn leaves, each read by its own configuration, hoomax_core also by signoff/hoomax.toml
 layout: $(VENV)/ready
-	$(PYTHON) layout/hoomax_core.py build/gds/hoomax_core.gds
+	@for cell in $(LAYOUTS); do \
+	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
-# committed plot of doc/, from the GDS
+# committed plots of doc/, from the GDS
 layout-plot: layout
-	$(PYTHON) layout/hoomax_core.py --plot build/gds/hoomax_core.gds doc/hoomax_core_layout.png
+	@for cell in $(LAYOUTS); do \
+	  echo "$(PYTHON) layout/$$cell.py --plot build/gds/$$cell.gds doc/$${cell}_layout.png"; \
+	  $(PYTHON) layout/$$cell.py --plot build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
