@@ -10,12 +10,12 @@ VREF  vref 0    {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
 
-XDUT  vdd  0    iref vbn vbnc vbp vbpc                   hoomax_bias
+XDUT   vdd  0    iref vbn vbnc vbp vbpc                  hoomax_bias
 
 * next stages on a supply of their own, so that their current is not counted
 VDDL  vddl 0    {vdd}
-XINPUT vddl 0   inp inn a b vbn vbnc vbp vbpc            hoomax_input
-XCORE vddl 0    a b iout vbn vbnc vbp vbpc               hoomax_core
+XINPUT vddl 0    inp inn a b vbn vbnc vbp vbpc           hoomax_input
+XCORE  vddl 0    a b iout vbn vbnc vbp vbpc              hoomax_core
 
 * current-transformer model, Norton, at zero input
 ICT   inn  inp  dc 0
