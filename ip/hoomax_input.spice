@@ -44,6 +44,13 @@ XFDCN FDN  VBPC FXN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40
 XFON  FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=2   ad=40   as=40   pd=161 ps=161  $ matched to XFDN
 XFOCN B    VBPC FYN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ cascode, high impedance at B
 
+* input clamp
+* A fault current beyond Idc returns to the other input here, so the lighter
+* input stays below VDD and the heavier branch holds 2 Idc. Inside full scale
+* the pair sees the inputs' few mV and leaks well below 1 pA.
+XCLP  INP  INP  INN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ 1.4 V at 70 uA at ss_cold, body effect included
+XCLN  INN  INN  INP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ matched to XCLP
+
 * estimated wire loads
 CW1   INP  VSS  30f
 CW2   INN  VSS  30f
