@@ -35,9 +35,12 @@ XNS   G    VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=216 l=2.7 ad=108  as=10
 * ============================================================================
 * steering pair, excess of the larger branch into C
 * ============================================================================
+* Both wells sit on VBNC, above A, B and C at every input. A well on its own
+* source left the off device's drain diode forward-biased once its branch ran
+* dry beyond full scale, while C stayed up on the other branch's 60 uA.
 
-XSA   C    VSTA A    A    sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ own well, body on A, short for a low A at 40 uA
-XSB   C    VSTB B    B    sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ own well, body on B
+XSA   C    VSTA A    VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNC, short for a low A at 40 uA
+XSB   C    VSTB B    VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNC
 
 * ============================================================================
 * clamp: A against B, amplified onto the steering gates
@@ -70,15 +73,15 @@ XRS   RR   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=5.4 ad=6.8 as=6.
 XTKR  SKR  VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ one unit, half the clamp tail
 XKR   VSTR RR   SKR  SKR  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25   as=25   pd=101 ps=101  $ XKA at balance, so SKR sits at SK
 XRLR  VSTR VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=90                                           $ as XRLA
-XSR1  D    VSTR RR   RR   sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit of XSA, 5 units
-XSR2  D    VSTR RR   RR   sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR3  D    VSTR RR   RR   sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR4  D    VSTR RR   RR   sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR5  D    VSTR RR   RR   sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR1  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit of XSA, 5 units, well as XSA
+XSR2  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR3  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR4  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR5  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
 XVS   D    VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.42 as=0.42 pd=2   ps=2    $ 30 to 50 nA, the longest device the models cover
 XVP   VPC  D    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2   ad=2    as=2    pd=9   ps=9    $ 4 to 12 uA into XPQ
 XPQ   VPC  VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ unit of XTK
-XCD   VDD  D    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16  ad=10   as=10   pd=41  ps=41   $ 1 pF, gate held in inversion by VDD
+XCD   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  $ 1 pF on the source rail of XVP, so a supply ripple leaves D alone
 
 * ============================================================================
 * low-density PMOS bias, for the sources that stand near S
@@ -98,8 +101,17 @@ XDC1  CX   C    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=7   ad=10   as=10
 XDC2  CX   C    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=7   ad=10   as=10   pd=41  ps=41   $ unit
 XMC1  MX   C    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=7   ad=10   as=10   pd=41  ps=41   $ unit
 XMC2  MX   C    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=7   ad=10   as=10   pd=41  ps=41   $ unit
-XMCC  MAXN C    MX   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ matched to XDCC, so that MX sits at CX
+XMCC  MXN  C    MX   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ matched to XDCC, so that MX sits at CX
 XMM1  MM   G    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=14  l=7   ad=7    as=7    pd=29  ps=29   $ unit, copy of min
 XMM2  MM   G    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=14  l=7   ad=7    as=7    pd=29  ps=29   $ unit
-XMMC  MAXN VBNC MM   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1   ad=10   as=10   pd=41  ps=41   $ cascode, as XCA so that MM sits at XA
+XMMC  MXN  VBNC MM   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1   ad=10   as=10   pd=41  ps=41   $ cascode, as XCA so that MM sits at XA
+
+* MAXN follows VDD, so both copies sink through one more cascode. The
+* self-cascode XMCC alone let the supply move max by about 70 nA/V.
+XMXC  MAXN VBNH MXN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ W/L 40 for 60 uA, holds MXN near 1 V
+
+* VBNH, two NMOS Vgs above VSS
+XHP   VBNH VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4   ad=5    as=5    pd=21  ps=21   $ half a VBP unit, 5 uA
+XH2   VBNH VBNH VH   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2   ad=3    as=3    pd=13  ps=13   $ W/L 3, VBNH near 2.2 V with XH1
+XH1   VH   VH   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2   ad=3    as=3    pd=13  ps=13   $ as XH2
 .ends hoomax_minmax
