@@ -44,8 +44,8 @@ DEVICES = [
     ("XNS",   NMOS, 216,   2.7,  12, "G",    "VBN",  "VSS",  "VSS"),
 
     # steering pair
-    ("XSA",   PMOS, 40,    0.5,  2,  "C",    "VSTA", "A",    "A"),
-    ("XSB",   PMOS, 40,    0.5,  2,  "C",    "VSTB", "B",    "B"),
+    ("XSA",   PMOS, 40,    0.5,  2,  "C",    "VSTA", "A",    "VBNC"),
+    ("XSB",   PMOS, 40,    0.5,  2,  "C",    "VSTB", "B",    "VBNC"),
 
     # clamp, nf of a resistor is its number of segments
     ("XTK1",  PMOS, 32,    4,    2,  "SK",   "VPC",  "VDD",  "VDD"),
@@ -66,11 +66,11 @@ DEVICES = [
     ("XKR",   PMOS, 50,    0.5,  4,  "VSTR", "RR",   "SKR",  "SKR"),
     ("XRLR",  RES,  0.35,  90,   6,  "VSTR", None,   "VSS",  "VSS"),
     # XSR1 to XSR5 of the schematic, one row of ten fingers of XSA's width
-    ("XSR",   PMOS, 200,   0.5,  10, "D",    "VSTR", "RR",   "RR"),
+    ("XSR",   PMOS, 200,   0.5,  10, "D",    "VSTR", "RR",   "VBNC"),
     ("XVS",   NMOS, 0.42,  20,   1,  "D",    "VBN",  "VSS",  "VSS"),
     ("XVP",   NMOS, 4,     2,    1,  "VPC",  "D",    "VSS",  "VSS"),
     ("XPQ",   PMOS, 32,    4,    2,  "VPC",  "VPC",  "VDD",  "VDD"),
-    ("XCD",   PMOS, 20,    16,   1,  "VDD",  "D",    "VDD",  "VDD"),
+    ("XCD",   MIM,  22,    22,   1,  "D",    None,   "VSS",  None),
 
     # low-density bias
     ("XTS",   NMOS, 13.5,  5.4,  2,  "VBT",  "VBN",  "VSS",  "VSS"),
@@ -82,10 +82,14 @@ DEVICES = [
     ("XDC2",  NMOS, 20,    7,    2,  "CX",   "C",    "VSS",  "VSS"),
     ("XMC1",  NMOS, 20,    7,    2,  "MX",   "C",    "VSS",  "VSS"),
     ("XMC2",  NMOS, 20,    7,    2,  "MX",   "C",    "VSS",  "VSS"),
-    ("XMCC",  NMOS, 40,    1,    2,  "MAXN", "C",    "MX",   "VSS"),
+    ("XMCC",  NMOS, 40,    1,    2,  "MXN",  "C",    "MX",   "VSS"),
     ("XMM1",  NMOS, 14,    7,    2,  "MM",   "G",    "VSS",  "VSS"),
     ("XMM2",  NMOS, 14,    7,    2,  "MM",   "G",    "VSS",  "VSS"),
-    ("XMMC",  NMOS, 20,    1,    2,  "MAXN", "VBNC", "MM",   "VSS"),
+    ("XMMC",  NMOS, 20,    1,    2,  "MXN",  "VBNC", "MM",   "VSS"),
+    ("XMXC",  NMOS, 40,    1,    2,  "MAXN", "VBNH", "MXN",  "VSS"),
+    ("XHP",   PMOS, 10,    4,    1,  "VBNH", "VBP",  "VDD",  "VDD"),
+    ("XH2",   NMOS, 6,     2,    1,  "VBNH", "VBNH", "VH",   "VSS"),
+    ("XH1",   NMOS, 6,     2,    1,  "VH",   "VH",   "VSS",  "VSS"),
 
     # output mirror
     ("XOD1",  PMOS, 60,    4,    4,  "OX",   "MAXN", "VDD",  "VDD"),
@@ -114,16 +118,16 @@ ARRAYS = {
 # Placement, left to right. Both rows are centred on the axis of the Wilson
 # array, so every A-side device mirrors its B-side twin.
 ROWS = {
-    "bottom": ["XVS", "XDCC", "cmirror", "XMCC", "XMMC", "XOMC", "XCA", "wilson", "XCB", "XNF", "XNS",
-               "loads", "XRS", "XTS", "XVP", "XNFR", "XLR"],
+    "bottom": ["XVS", "XDCC", "cmirror", "XMCC", "XMXC", "XMMC", "XOMC", "XCA", "wilson", "XCB", "XNF", "XNS",
+               "loads", "XRS", "XTS", "XVP", "XNFR", "XLR", "XH2", "XH1"],
     "top":    ["output", "XODC", "XOOC", "vpc", "replica", "clamp", "XCPA", "XSA", "XFA", "XFB", "XSB",
-               "XCPB", "vbt", "XCD", "XPFR", "XSR"],
+               "XCPB", "vbt", "XHP", "XCD", "XPFR", "XSR"],
 }
 
 # Routing channel, one met2 track for each net, from the bottom row upwards
 TRACKS = [
-    "VSS", "G", "XA", "XB", "MM", "OM", "VBN", "VBNC", "GR", "SR", "A", "B", "S", "VSTA", "VSTB",
-    "VSTR", "D", "RR", "C", "CX", "MX", "MAXN", "IOUT", "OX", "OY", "SK", "SKR", "VPC", "VBT",
+    "VSS", "G", "XA", "XB", "MM", "OM", "VBN", "VBNC", "VH", "VBNH", "GR", "SR", "A", "B", "S", "VSTA", "VSTB",
+    "VSTR", "D", "RR", "C", "CX", "MX", "MXN", "MAXN", "IOUT", "OX", "OY", "SK", "SKR", "VPC", "VBT",
     "VBP", "VBPC", "VDD",
 ]
 
