@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py: rectifier means, settling, hand-over and node capacitance
+# measure.py: rectifier means, settling, ripple, rejection and capacitance
 # ----------------------------------------------------------------------------
 
 import math
@@ -109,6 +109,164 @@ def settling_time(time, signal, target, tolerance, start, stop):
     fraction = (edge - before) / (after - before)
     entry = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     return float(entry - window_time[0])
+
+
+# ----------------------------------------------------------------------------
+# Excursions and recovery
+# ----------------------------------------------------------------------------
+# An excursion leaves a held level by a ramp, holds its peak, ramps back and
+# holds the level again. Its static output is the mean over a stretch before
+# it, and the recovery runs from the end of the return ramp.
+
+class Excursion(NamedTuple):
+    name:   str
+    level:  float
+    peak:   float
+    start:  float
+    ramp:   float
+    length: float
+    hold:   float
+
+    @property
+    def peak_stop(self):
+        return self.start + self.ramp + self.length
+
+    @property
+    def back(self):
+        return self.peak_stop + self.ramp
+
+    @property
+    def end(self):
+        return self.back + self.hold
+
+
+class Recovery(NamedTuple):
+    static: float
+    time:   float
+
+
+def excursions(level, peak, settles, ramp, length, hold, change):
+    """A positive then a negative excursion, and the PWL points of the whole timeline.
+
+    The input starts at +level and holds it for settles[0], then steps to
+    -level in change and holds that for settles[1] before the second one.
+    """
+    points = [(0.0, level)]
+    found = []
+    time = 0.0
+    for name, sign, settle in (("positive", 1, settles[0]), ("negative", -1, settles[1])):
+        if sign < 0:
+            time += change
+            points.append((time, -level))
+        excursion = Excursion(name, sign * level, sign * peak, time + settle, ramp, length, hold)
+        points += [
+            (excursion.start, excursion.level),
+            (excursion.start + ramp, excursion.peak),
+            (excursion.peak_stop, excursion.peak),
+            (excursion.back, excursion.level),
+            (excursion.end, excursion.level),
+        ]
+        found.append(excursion)
+        time = excursion.end
+    return points, found
+
+
+def check_held(time, signal, level, start, stop, tolerance):
+    """Fail unless signal stays within tolerance of level over [start, stop]."""
+    _, held = window(time, signal, start, stop)
+    if np.abs(held - level).max() > tolerance:
+        raise MeasureError(f"source is not held at {level * 1e6:g} uA over [{start:g}, {stop:g}] s")
+
+
+def settled_mean(time, signal, start, stop, spread, what):
+    """Mean over [start, stop], refused when the signal moves by more than spread from it."""
+    mean = window_mean(time, signal, start, stop)
+    _, stretch = window(time, signal, start, stop)
+    moved = np.abs(stretch - mean).max()
+    if moved > spread:
+        raise MeasureError(f"{what} moves {moved * 1e9:.1f} nA before the excursion, so it is not settled")
+    return mean
+
+
+def recovery(time, output, source, excursion, tolerance, spread, stretch, source_error):
+    """Static output before an excursion and the time to return within tolerance of it."""
+    check_held(time, source, excursion.level, excursion.start - stretch, excursion.start, source_error)
+    check_held(time, source, excursion.peak, excursion.start + excursion.ramp, excursion.peak_stop, source_error)
+    check_held(time, source, excursion.level, excursion.back, excursion.end, source_error)
+
+    static = settled_mean(
+        time, output, excursion.start - stretch, excursion.start, spread, f"{excursion.name} output",
+    )
+    return Recovery(static, settling_time(time, output, static, tolerance, excursion.back, excursion.end))
+
+
+# ----------------------------------------------------------------------------
+# Ripple
+# ----------------------------------------------------------------------------
+
+def peak_to_peak(time, signal, frequency, start, periods):
+    """Largest minus least value over a whole number of periods from start."""
+    frequency = finite_number(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency {frequency:g} Hz is not positive")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise MeasureError(f"periods {periods!r} is not a whole number of at least 1")
+    _, span = window(time, signal, start, start + periods / frequency)
+    return float(span.max() - span.min())
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+class Peak(NamedTuple):
+    value:     float
+    frequency: float
+
+
+def frequency_window(frequency, response, low, high):
+    """Points of a rising sweep inside [low, high], which the sweep must cover."""
+    frequency = np.asarray(frequency, dtype=float)
+    response  = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError(
+            f"frequency {frequency.shape} and response {response.shape} are not equal 1-D arrays"
+        )
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError("sweep holds non-finite frequency or response values")
+    if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not a rising sweep of at least 2 positive points")
+    low  = finite_number(low, "window low end")
+    high = finite_number(high, "window high end")
+    if not high > low > 0:
+        raise MeasureError(f"window [{low:g}, {high:g}] Hz is empty or not positive")
+
+    # Sweep points are logarithmic and carry rounding, so the edges take a relative tolerance.
+    if low < frequency[0] * (1 - EDGE_TOLERANCE) or high > frequency[-1] * (1 + EDGE_TOLERANCE):
+        raise MeasureError(
+            f"window [{low:g}, {high:g}] Hz is not inside the sweep [{frequency[0]:g}, {frequency[-1]:g}] Hz"
+        )
+    inside = (frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"sweep holds fewer than 2 points in [{low:g}, {high:g}] Hz")
+    return frequency[inside], response[inside]
+
+
+def largest_point(frequency, values):
+    index = int(np.argmax(values))
+    return Peak(float(values[index]), float(frequency[index]))
+
+
+def rejection(frequency, response, low, high):
+    """Largest |response| over [low, high], for a response in A per V of supply."""
+    frequency, response = frequency_window(frequency, response, low, high)
+    return largest_point(frequency, np.abs(response))
+
+
+def coupling(frequency, response, low, high):
+    """Largest |response| / (2 pi f) over [low, high], an equivalent capacitance."""
+    frequency, response = frequency_window(frequency, response, low, high)
+    return largest_point(frequency, np.abs(response) / (2 * math.pi * frequency))
 
 
 # ----------------------------------------------------------------------------
