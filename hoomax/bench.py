@@ -4,6 +4,8 @@
 
 import subprocess
 
+from hoomax import raw
+
 
 class BenchError(RuntimeError):
     """A run or a figure that cannot be judged as asked."""
@@ -53,26 +55,87 @@ def check_log(log, returncode, deck):
 # parameter. A transient sees the sine of amplitude and frequency in place of
 # the DC value. The load is the one the specification gives for IOUT.
 
-CHANNEL_BENCH = """\
-.param iin=0 amplitude=0 frequency=10k
-
+SUPPLY = """\
 * supply, and the reference from its own bench supply
 VDD   vdd  0    {vdd}
 VREF  vref 0    {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
+"""
 
-* current-transformer model, Norton
-ICT   inn  inp  dc {iin} sin(0 {amplitude} {frequency} 0 0 0)
+SHUNT = """\
 RCT   inp  inn  100k
 CINP  inp  0    1p
 CINN  inn  0    1p
 
 XDUT  vdd  0    iref inp inn iout hoomax
+"""
 
+LOAD = """\
 * load
 VO    iout load 0
 RL    load vl   20k
 CL    load 0    2p
 VL    vl   0    1.2
 """
+
+CHANNEL_BENCH = f"""\
+.param iin=0 amplitude=0 frequency=10k
+
+{SUPPLY}
+* current-transformer model, Norton
+ICT   inn  inp  dc {{iin}} sin(0 {{amplitude}} {{frequency}} 0 0 0)
+{SHUNT}
+{LOAD}"""
+
+
+def source_bench(source):
+    """The channel testbench with the transformer current given by source and read as i(vm)."""
+    return f"""\
+{SUPPLY}
+* current-transformer model, Norton, VM reads the source current
+ICT   inn  ict  {source}
+VM    ict  inp  0
+{SHUNT}
+{LOAD}"""
+
+
+def pwl(points):
+    """PWL source text of (time, current) points, in us and uA."""
+    pairs = " ".join(f"{time * 1e6:.6g}u {current * 1e6:.6g}u" for time, current in points)
+    return f"pwl({pairs})"
+
+
+# ----------------------------------------------------------------------------
+# Transient deck
+# ----------------------------------------------------------------------------
+
+SAVE_WIDTH = 6
+
+
+def transient_deck(title, header, netlist_file, top_file, source, vectors, analysis, raw_name):
+    """A transient of the channel testbench that saves only vectors and writes them to raw_name."""
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist_file}",
+        top_text(top_file),
+        source_bench(source),
+        ".control",
+        "set num_threads=1",
+    ]
+    for first in range(0, len(vectors), SAVE_WIDTH):
+        lines.append("save " + " ".join(vectors[first:first + SAVE_WIDTH]))
+    lines += [analysis, f"write {raw_name}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_transient(folder, stem, text, timeout):
+    """Run a transient deck in folder and return the transient plot of its raw file."""
+    deck = folder / f"{stem}.sp"
+    raw_file = folder / f"{stem}.raw"
+    deck.write_text(text)
+    raw_file.unlink(missing_ok=True)
+    log, returncode = run_ngspice(deck, folder / f"{stem}.log", timeout)
+    check_log(log, returncode, deck)
+    return raw.read(raw_file).plot("transient analysis")
