@@ -6,66 +6,108 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hoomax import bench, measure, netlist, probe, raw, stress
+from hoomax.bench import BenchError
 
-from hoomax import measure, raw
+TOP_FILE = ROOT / "ip" / "hoomax.spice"
+TIMEOUT  = 600
 
 LEVEL           = 10e-6
 OVERLOAD        = 30e-6
-TOLERANCE       = 400e-9
-STATIC_SPREAD   = 40e-9
-STATIC_LENGTH   = 2e-6
-SOURCE_ERROR    = 1e-9
 RAMP            = 0.1e-6
 OVERLOAD_LENGTH = 12e-6
+HOLD            = 12e-6
+CHANGE          = 0.1e-6
+STEP            = 20e-9
 
-# overload start, end of the return ramp and end of the hold, as in the deck
-SIDES = {
-    "positive": (+1, 6.0e-6,  18.2e-6, 30.2e-6),
-    "negative": (-1, 38.3e-6, 50.5e-6, 62.5e-6),
-}
+TOLERANCE     = 400e-9
+STATIC_SPREAD = 40e-9
+STATIC_LENGTH = 2e-6
+SOURCE_ERROR  = 1e-9
+
+# The -10 uA level gets 8 us after the pass through zero.
+SETTLES = (6e-6, 8e-6)
+
+POINTS, EXCURSIONS = measure.excursions(LEVEL, OVERLOAD, SETTLES, RAMP, OVERLOAD_LENGTH, HOLD, CHANGE)
+STOP = POINTS[-1][0]
 
 
-def check_source(time, source, level, start, stop):
-    _, held = measure.window(time, source, start, stop)
-    if np.abs(held - level).max() > SOURCE_ERROR:
-        raise measure.MeasureError(
-            f"source is not held at {level * 1e6:g} uA over [{start:g}, {stop:g}] s"
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck_text(header, netlist_file, channel):
+    # The 20 ns limit holds through the flat stretches too. At 100 ns the
+    # trapezoidal rule leaves a step-to-step ringing of up to 200 nA on the output.
+    vectors = ["i(vo)", "i(vm)"] + [f"v({node})" for node in channel.nodes()]
+    return bench.transient_deck(
+        "overload: +-30 uA beyond full scale and recovery to the +-10 uA output",
+        header, netlist_file, TOP_FILE, bench.pwl(POINTS), vectors,
+        f"tran {STEP * 1e9:g}n {STOP * 1e6:.6g}u 0 {STEP * 1e9:g}n", "overload.raw",
+    )
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(plot, channel):
+    time, output = measure.record(plot["time"], plot["i(vo)"])
+    time, source = measure.record(plot["time"], plot["i(vm)"])
+    if time[-1] < STOP * (1 - measure.EDGE_TOLERANCE):
+        raise measure.MeasureError(f"record ends at {time[-1]:g} s, before {STOP:g} s")
+
+    recoveries = {
+        excursion.name: measure.recovery(
+            time, output, source, excursion, TOLERANCE, STATIC_SPREAD, STATIC_LENGTH, SOURCE_ERROR,
         )
+        for excursion in EXCURSIONS
+    }
+    slowest = measure.worst({name: result.time for name, result in recoveries.items()})
+
+    waveforms = stress.Waveforms.from_plot(plot, channel.nodes())
+    clamp = stress.clamp_devices(channel)
+    junction = stress.junction_bias(channel.devices, waveforms, channel.ports["vss"], clamp)
+    junction_lines, junction_note = stress.report("junction_v", junction, time, source)
+
+    lines = [
+        f"static_positive_ua = {recoveries['positive'].static * 1e6:.5f}",
+        f"static_negative_ua = {recoveries['negative'].static * 1e6:.5f}",
+        f"recovery_positive_us = {recoveries['positive'].time * 1e6:.4f}",
+        f"recovery_negative_us = {recoveries['negative'].time * 1e6:.4f}",
+        f"recovery_us = {slowest.value * 1e6:.4f}",
+        *junction_lines,
+        f"junction_excluded = {len(clamp)}",
+        junction_note,
+    ]
+    excluded = ", ".join(device.describe() for device in clamp) or "none"
+    lines.append(f"input clamp left out of junction_v: {excluded}")
+    return lines
 
 
-plot   = raw.read(Path(os.environ["SIGNOFF_DIR"]) / "overload.raw").plot("transient analysis")
-time, output = measure.record(plot["time"], plot["i(vo)"])
-time, source = measure.record(plot["time"], plot["i(vm)"])
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 
-statics    = {}
-recoveries = {}
-for side, (sign, overload, back, end) in SIDES.items():
-    # input levels against the deck's timeline
-    check_source(time, source, sign * LEVEL, overload - STATIC_LENGTH, overload)
-    check_source(time, source, sign * OVERLOAD, overload + RAMP, overload + OVERLOAD_LENGTH)
-    check_source(time, source, sign * LEVEL, back, end)
+def main():
+    folder       = Path(os.environ["SIGNOFF_DIR"])
+    header       = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist_file = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
-    # static output from the stretch before the overload
-    static = measure.window_mean(time, output, overload - STATIC_LENGTH, overload)
-    _, stretch = measure.window(time, output, overload - STATIC_LENGTH, overload)
+    try:
+        channel = netlist.load_channel(TOP_FILE, netlist_file)
+        plot = bench.run_transient(folder, "overload", deck_text(header, netlist_file, channel), TIMEOUT)
+        lines = figures(plot, channel)
+    except (BenchError, probe.ProbeError, raw.RawFileError, measure.MeasureError) as error:
+        print(f"overload: {error}", file=sys.stderr)
+        return 1
 
-    # A stretch that moves by more than a tenth of the band gives no reference.
-    spread = np.abs(stretch - static).max()
-    if spread > STATIC_SPREAD:
-        raise measure.MeasureError(
-            f"{side} output moves {spread * 1e9:.1f} nA before the overload, so it is not settled"
-        )
+    print("\n".join(lines))
+    return 0
 
-    statics[side]    = static
-    recoveries[side] = measure.settling_time(time, output, static, TOLERANCE, back, end)
 
-recovery = measure.worst(recoveries)
-
-print(f"static_positive_ua = {statics['positive'] * 1e6:.5f}")
-print(f"static_negative_ua = {statics['negative'] * 1e6:.5f}")
-print(f"recovery_positive_us = {recoveries['positive'] * 1e6:.4f}")
-print(f"recovery_negative_us = {recoveries['negative'] * 1e6:.4f}")
-print(f"recovery_us = {recovery.value * 1e6:.4f}")
+if __name__ == "__main__":
+    sys.exit(main())
