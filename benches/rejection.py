@@ -15,8 +15,16 @@ REJECTION_HIGH = 100e3
 COUPLING_LOW   = 100e3
 COUPLING_HIGH  = 10e6
 
-# copy of the deck to its DC input, as in the deck
+# load source of each copy of the channel and its DC input, as in the deck
 INPUTS = {"vo1": -10e-6, "vo2": 0.0, "vo3": 10e-6}
+
+
+def label(current):
+    """Figure-name form of a DC input: m10, 0, p10."""
+    if current == 0:
+        return "0"
+    return f"{'p' if current > 0 else 'm'}{abs(current) * 1e6:g}"
+
 
 plot = raw.read(Path(os.environ["SIGNOFF_DIR"]) / "rejection.raw").plot("ac analysis")
 frequency = plot["frequency"].real
@@ -28,14 +36,6 @@ for source, current in INPUTS.items():
     response = plot[f"i({source})"]
     rejections[current] = measure.rejection(frequency, response, REJECTION_LOW, REJECTION_HIGH)
     couplings[current]  = measure.coupling(frequency, response, COUPLING_LOW, COUPLING_HIGH)
-
-
-def label(current):
-    """Figure-name form of a DC input: m10, 0, p10."""
-    if current == 0:
-        return "0"
-    return f"{'p' if current > 0 else 'm'}{abs(current) * 1e6:g}"
-
 
 # worst input, the first of equal ones kept
 rejection_input = measure.worst({current: peak.value for current, peak in rejections.items()}).key

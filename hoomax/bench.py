@@ -132,7 +132,7 @@ def transient_deck(title, header, netlist_file, top_file, source, vectors, analy
 
 def run_transient(folder, stem, text, timeout):
     """Run a transient deck in folder and return the transient plot of its raw file."""
-    deck = folder / f"{stem}.sp"
+    deck     = folder / f"{stem}.sp"
     raw_file = folder / f"{stem}.raw"
     deck.write_text(text)
     raw_file.unlink(missing_ok=True)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoomax import raw
+from hoomax import raw, stress
 from hoomax.measure import MeasureError
 from hoomax.netlist import Netlist, channel_devices, read_with_includes
 
@@ -34,6 +34,22 @@ overload = load("overload")
 def channel():
     schematic = Netlist(read_with_includes(fault.TOP_FILE))
     return channel_devices(schematic, schematic)
+
+
+def test_channel_has_no_input_clamp_yet(channel):
+    assert stress.clamp_devices(channel) == []
+
+
+def test_clamp_added_to_the_input_block_is_found():
+    clamp = (
+        "XQP   INP  INP  INN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9\n"
+        "XQN   INN  INN  INP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9\n"
+        ".ends hoomax_input"
+    )
+    text = read_with_includes(fault.TOP_FILE).replace(".ends hoomax_input", clamp)
+    schematic = Netlist(text)
+    found = stress.clamp_devices(channel_devices(schematic, schematic))
+    assert [device.finger for device in found] == ["xdut.xinput.xqp", "xdut.xinput.xqn"]
 
 
 # ----------------------------------------------------------------------------
