@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from hoomax.measure import (
-    Excursion,
     MeasureError,
     Peak,
     coupling,
