@@ -83,10 +83,12 @@ def figures(plot, channel):
     margin    = stress.input_margin(waveforms, inputs, channel.ports["vdd"], channel.ports["vss"])
     gate      = stress.gate_voltage(channel.devices, waveforms)
     junction  = stress.junction_bias(channel.devices, waveforms, channel.ports["vss"], clamp)
+    untied    = stress.junction_bias(channel.devices, waveforms, channel.ports["vss"], clamp, untied=True)
 
     lines = []
     notes = []
-    for name, worst in (("input_margin_v", margin), ("gate_v", gate), ("junction_v", junction)):
+    for name, worst in (("input_margin_v", margin), ("gate_v", gate), ("junction_v", junction),
+                        ("junction_untied_v", untied)):
         figure, note = stress.report(name, worst, time, source)
         lines += figure
         notes.append(note)

@@ -72,6 +72,8 @@ def figures(plot, channel):
     clamp = stress.clamp_devices(channel)
     junction = stress.junction_bias(channel.devices, waveforms, channel.ports["vss"], clamp)
     junction_lines, junction_note = stress.report("junction_v", junction, time, source)
+    untied = stress.junction_bias(channel.devices, waveforms, channel.ports["vss"], clamp, untied=True)
+    untied_lines, untied_note = stress.report("junction_untied_v", untied, time, source)
 
     lines = [
         f"static_positive_ua = {recoveries['positive'].static * 1e6:.5f}",
@@ -82,6 +84,8 @@ def figures(plot, channel):
         *junction_lines,
         f"junction_excluded = {len(clamp)}",
         junction_note,
+        *untied_lines,
+        untied_note,
     ]
     excluded = ", ".join(device.describe() for device in clamp) or "none"
     lines.append(f"input clamp left out of junction_v: {excluded}")

@@ -157,14 +157,21 @@ def gate_voltage(devices, waveforms):
     )
 
 
-def junction_bias(devices, waveforms, substrate, excluded=()):
-    """Largest forward bias of any junction of the devices not excluded, over the record."""
+def junction_bias(devices, waveforms, substrate, excluded=(), untied=False):
+    """Largest forward bias of any junction of the devices not excluded, over the record.
+
+    A junction whose two sides are one net (a body on its source) reads 0 V,
+    so the figure never falls below 0. With untied, such junctions are left
+    out and the figure is the largest bias across two nets, negative when
+    every one of them is reversed.
+    """
     skipped = {device.finger for device in excluded}
     return largest(
         term_peak(waveforms, device, kind, anode, cathode)
         for device in devices
         if device.finger not in skipped
         for kind, anode, cathode in junction_terms(device, substrate)
+        if not (untied and anode == cathode)
     )
 
 

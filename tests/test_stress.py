@@ -246,3 +246,29 @@ def test_report_names_time_input_and_device():
     lines, note = stress.report("junction_v", worst, TIME, np.array([0, 10e-6, 30e-6, 10e-6]))
     assert lines == ["junction_v = 0.612345", "junction_worst_us = 2.0000", "junction_worst_input_ua = 30.000"]
     assert note == "worst junction_v xdut.xblk.xn, body-drain, at 2.0000 us and 30.000 uA"
+
+
+# ----------------------------------------------------------------------------
+# Untied junctions
+# ----------------------------------------------------------------------------
+
+TIED     = device("xtied", PFET, "0", "a", "s", "s")
+REVERSED = device("xrev2", NFET, "d", "a", "0", "0")
+UNTIED   = waves(a=[1, 1, 1, 1], s=[2, 2, 2, 2], d=[0.5, 0.2, 0.4, 0.6])
+
+
+def test_untied_leaves_out_a_body_on_its_own_net():
+    devices = [TIED, REVERSED]
+    tied = stress.junction_bias(devices, UNTIED, "0")
+    untied = stress.junction_bias(devices, UNTIED, "0", untied=True)
+    assert (tied.where, tied.value) == (TIED, pytest.approx(0.0))
+    assert (untied.where, untied.value) == (REVERSED, pytest.approx(-0.2))
+    assert UNTIED.time[untied.index] == pytest.approx(1e-6)
+
+
+def test_untied_picks_the_larger_in_both_orders():
+    low  = device("xlow", NFET, "d", "a", "0", "0")
+    high = device("xhigh", NFET, "e", "a", "0", "0")
+    record = waves(a=[1, 1, 1, 1], d=[0.5, 0.5, 0.5, 0.5], e=[0.1, 0.1, 0.1, 0.1])
+    for order in ([low, high], [high, low]):
+        assert stress.junction_bias(order, record, "0", untied=True).where is high

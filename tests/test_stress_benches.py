@@ -36,20 +36,17 @@ def channel():
     return channel_devices(schematic, schematic)
 
 
-def test_channel_has_no_input_clamp_yet(channel):
-    assert stress.clamp_devices(channel) == []
+def test_channel_input_clamp_is_found(channel):
+    found = stress.clamp_devices(channel)
+    assert [device.finger for device in found] == ["xdut.xinput.xclp", "xdut.xinput.xcln"]
 
 
-def test_clamp_added_to_the_input_block_is_found():
-    clamp = (
-        "XQP   INP  INP  INN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9\n"
-        "XQN   INN  INN  INP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9\n"
-        ".ends hoomax_input"
-    )
-    text = read_with_includes(fault.TOP_FILE).replace(".ends hoomax_input", clamp)
-    schematic = Netlist(text)
-    found = stress.clamp_devices(channel_devices(schematic, schematic))
-    assert [device.finger for device in found] == ["xdut.xinput.xqp", "xdut.xinput.xqn"]
+def test_input_block_without_clamp_finds_none():
+    text = read_with_includes(fault.TOP_FILE)
+    kept = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(("XCLP", "XCLN")))
+    assert kept != text
+    schematic = Netlist(kept)
+    assert stress.clamp_devices(channel_devices(schematic, schematic)) == []
 
 
 # ----------------------------------------------------------------------------
@@ -57,7 +54,7 @@ def test_clamp_added_to_the_input_block_is_found():
 # ----------------------------------------------------------------------------
 # Every node sits at 1 V and VDD at 3.3 V. INP rises to 3.5 V during the
 # positive fault, and C rises 0.7 V above A during the negative one, which
-# forward-biases the drain of XSA into its well on A.
+# forward-biases the drain of XSA into its well on VBNC.
 
 INP_PEAK = (40e-6, 3.5)
 C_PEAK   = (120e-6, 1.7)
@@ -109,7 +106,7 @@ def test_fault_figures_of_a_known_record(channel):
     assert found["junction_v"] == pytest.approx(0.7, abs=1e-9)
     assert found["junction_worst_us"] == pytest.approx(120.0, abs=1e-3)
     assert found["junction_worst_input_ua"] == pytest.approx(-100.0, abs=1e-3)
-    assert found["junction_excluded"] == 0
+    assert found["junction_excluded"] == 2
     assert found["static_positive_ua"] == pytest.approx(10.0, abs=1e-6)
     assert found["recovery_positive_us"] == pytest.approx(0.3 * math.log(20), rel=3e-3)
     assert found["recovery_negative_us"] == pytest.approx(0.5 * math.log(20), rel=3e-3)
