@@ -51,11 +51,15 @@ def vectors(channel):
 
 
 def deck_text(header, netlist_file, channel):
-    # The 20 ns limit holds through the flat stretches too, as in the overload bench.
+    # The 20 ns limit holds through the flat stretches too, as in the overload
+    # bench. Gear integration is used because, at the ff corners, the return
+    # from 100 uA left the trapezoidal rule ringing step to step by 0.5 uA in
+    # the load capacitor's current, undamped to the end of the hold.
     return bench.transient_deck(
         "fault: +-100 uA for 50 us through the current-transformer model",
         header, netlist_file, TOP_FILE, bench.pwl(POINTS), vectors(channel),
         f"tran {STEP * 1e9:g}n {STOP * 1e6:.6g}u 0 {STEP * 1e9:g}n", "fault.raw",
+        options=("method=gear",),
     )
 
 

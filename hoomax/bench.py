@@ -113,7 +113,7 @@ def pwl(points):
 SAVE_WIDTH = 6
 
 
-def transient_deck(title, header, netlist_file, top_file, source, vectors, analysis, raw_name):
+def transient_deck(title, header, netlist_file, top_file, source, vectors, analysis, raw_name, options=()):
     """A transient of the channel testbench that saves only vectors and writes them to raw_name."""
     lines = [
         f"* {title}",
@@ -121,6 +121,7 @@ def transient_deck(title, header, netlist_file, top_file, source, vectors, analy
         f".include {netlist_file}",
         top_text(top_file),
         source_bench(source),
+        *(f".option {option}" for option in options),
         ".control",
         "set num_threads=1",
     ]
