@@ -54,9 +54,9 @@ GROUPS = (
     )),
     Group("mirror", False, (
         # mirror devices and Idc sinks under the cascodes
-        "xbias.xn2", "xbias.xs5", "xinput.xkp", "xinput.xkn", "xcore.xminmax.xla1",
+        "xbias.xn2", "xbias.xs5", "xinput.xkp1", "xinput.xkn1", "xcore.xminmax.xla1",
         "xcore.xminmax.xlb1", "xcore.xminmax.xmm1", "xcore.xout.xom",
-        "xinput.xfdp", "xinput.xfop", "xinput.xfdn", "xinput.xfon", "xcore.xout.xod1",
+        "xinput.xfdp1", "xinput.xfop1", "xinput.xfdn1", "xinput.xfon1", "xcore.xout.xod1",
         "xcore.xout.xoo",
     )),
     Group("selfcascode", False, (

@@ -9,7 +9,9 @@
 * ============================================================================
 
 * Idc sink, 30 uA
-XKP   KP   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=81  l=5.4 ad=40.5 as=40.5 pd=163 ps=163  $ 3 reference widths, 437 um2 for 0.5% matching
+XKP1  KP   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit of XR in hoomax_bias, 3 units give 30 uA
+XKP2  KP   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit
+XKP3  KP   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit, 437 um2 in all for 0.5% matching
 XKCP  INP  VBNC KP   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ cascode, W/L 80 keeps KP above Vdsat at 125 C
 
 * regulated cascode
@@ -19,9 +21,15 @@ XRLP  RGP  VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=4   ad=4    as=4 
 XCCP  VSS  RGP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20  ad=10   as=10   pd=41  ps=41   $ loop compensation, about 1.2 pF
 
 * fold mirror, wide swing
-XFDP  FXP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=2   ad=40   as=40   pd=161 ps=161  $ W/L 40 keeps FDP high at 50 uA
+XFDP1 FXP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit of the diode, 4 units W/L 40 keep FDP high at 50 uA
+XFDP2 FXP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFDP3 FXP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFDP4 FXP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
 XFDCP FDP  VBPC FXP  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ cascode, W/L 80 keeps FXP low at 50 uA
-XFOP  FYP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=2   ad=40   as=40   pd=161 ps=161  $ matched to XFDP
+XFOP1 FYP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ matched to XFDP1
+XFOP2 FYP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFOP3 FYP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFOP4 FYP  FDP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
 XFOCP A    VBPC FYP  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ cascode, high impedance at A
 
 * ============================================================================
@@ -29,7 +37,9 @@ XFOCP A    VBPC FYP  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40
 * ============================================================================
 
 * Idc sink, 30 uA
-XKN   KN   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=81  l=5.4 ad=40.5 as=40.5 pd=163 ps=163  $ matched to XKP
+XKN1  KN   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ matched to XKP1
+XKN2  KN   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit
+XKN3  KN   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit
 XKCN  INN  VBNC KN   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ matched to XKCP
 
 * regulated cascode
@@ -39,9 +49,15 @@ XRLN  RGN  VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=4   ad=4    as=4 
 XCCN  VSS  RGN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20  ad=10   as=10   pd=41  ps=41   $ loop compensation
 
 * fold mirror, wide swing
-XFDN  FXN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=2   ad=40   as=40   pd=161 ps=161  $ W/L 40 keeps FDN high at 50 uA
+XFDN1 FXN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit of the diode, 4 units W/L 40 keep FDN high at 50 uA
+XFDN2 FXN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFDN3 FXN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFDN4 FXN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
 XFDCN FDN  VBPC FXN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ matched to XFDCP
-XFON  FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=2   ad=40   as=40   pd=161 ps=161  $ matched to XFDN
+XFON1 FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ matched to XFDN1
+XFON2 FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFON3 FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
+XFON4 FYN  FDN  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=2   ad=10   as=10   pd=41  ps=41   $ unit
 XFOCN B    VBPC FYN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40   pd=161 ps=161  $ cascode, high impedance at B
 
 * input clamp
@@ -50,14 +66,4 @@ XFOCN B    VBPC FYN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40
 * the pair sees the inputs' few mV and leaks well below 1 pA.
 XCLP  INP  INP  INN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ 1.4 V at 70 uA at ss_cold, body effect included
 XCLN  INN  INN  INP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ matched to XCLP
-
-* estimated wire loads
-CW1   INP  VSS  30f
-CW2   INN  VSS  30f
-CW3   FDP  VSS  30f
-CW4   FDN  VSS  30f
-CW5   RGP  VSS  20f
-CW6   RGN  VSS  20f
-CW7   A    VSS  60f
-CW8   B    VSS  60f
 .ends hoomax_input
