@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-LAYOUTS := hoomax_core hoomax_bias
+LAYOUTS := hoomax_core hoomax_bias hoomax_input
 
 LINEARITY := build/linearity
 
