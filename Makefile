@@ -82,7 +82,7 @@ crossings: $(VENV)/ready
 	@for run in ss_cold_3v6 ff_hot_3v0 passives; do tail -n +2 $(CROSSINGS)/$$run/spec/values.csv; done > $(CROSSINGS)/values.csv
 	@cat $(CROSSINGS)/values.csv
 
-# drawn leaves, each read by its own configuration, hoomax_core also by signoff/hoomax.toml
+# drawn leaves, each read by its own configuration, hoomax_core and hoomax_input also by signoff/hoomax.toml
 layout: $(VENV)/ready
 	@for cell in $(LAYOUTS); do \
 	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
