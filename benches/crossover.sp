@@ -23,16 +23,24 @@ CL    load 0    2p
 VL    vl   0    1.2
 
 .control
-dc ict -20.1u 20.1u 0.1u
-meas dc pos_small_lo find i(vo) at=0.2u
-meas dc pos_small_hi find i(vo) at=0.4u
-meas dc pos_large_lo find i(vo) at=10u
-meas dc pos_large_hi find i(vo) at=20u
-meas dc neg_small_lo find i(vo) at=-0.2u
-meas dc neg_small_hi find i(vo) at=-0.4u
-meas dc neg_large_lo find i(vo) at=-10u
-meas dc neg_large_hi find i(vo) at=-20u
-let ratio_pos = ((pos_small_hi - pos_small_lo) / 0.2u) / ((pos_large_hi - pos_large_lo) / 10u)
-let ratio_neg = ((neg_small_hi - neg_small_lo) / 0.2u) / ((neg_large_hi - neg_large_lo) / 10u)
+* Only the eight inputs that the ratios need are solved, in four short sweeps,
+* since every DC point costs about a second under the sign-off's simulator
+* settings.
+dc ict 0.2u 0.4u 0.2u
+let pos_small_lo = i(vo)[0]
+let pos_small_hi = i(vo)[1]
+dc ict 10u 20u 10u
+let pos_large_lo = i(vo)[0]
+let pos_large_hi = i(vo)[1]
+dc ict -0.2u -0.4u -0.2u
+let neg_small_lo = i(vo)[0]
+let neg_small_hi = i(vo)[1]
+dc ict -10u -20u -10u
+let neg_large_lo = i(vo)[0]
+let neg_large_hi = i(vo)[1]
+let ratio_pos = ((dc1.pos_small_hi - dc1.pos_small_lo) / 0.2u) / ((dc2.pos_large_hi - dc2.pos_large_lo) / 10u)
+let ratio_neg = ((dc3.neg_small_hi - dc3.neg_small_lo) / 0.2u) / ((dc4.neg_large_hi - dc4.neg_large_lo) / 10u)
+print dc1.pos_small_lo dc1.pos_small_hi dc2.pos_large_lo dc2.pos_large_hi
+print dc3.neg_small_lo dc3.neg_small_hi dc4.neg_large_lo dc4.neg_large_hi
 print ratio_pos ratio_neg
 .endc

@@ -34,7 +34,7 @@ GROUPS = (
         # cascodes
         "xbias.xn2c", "xbias.xs5c", "xinput.xkcp", "xinput.xkcn", "xinput.xrcp", "xinput.xrcn",
         "xcore.xminmax.xca", "xcore.xminmax.xcb", "xcore.xminmax.xdcc", "xcore.xminmax.xmcc",
-        "xcore.xminmax.xmmc", "xcore.xout.xomc",
+        "xcore.xminmax.xmmc", "xcore.xminmax.xmxc", "xcore.xout.xomc",
         # fold outputs
         "xinput.xfdcp", "xinput.xfocp", "xinput.xfdcn", "xinput.xfocn",
         "xcore.xout.xodc", "xcore.xout.xooc",
@@ -45,9 +45,9 @@ GROUPS = (
         "xcore.xminmax.xt1", "xcore.xminmax.xisr1", "xcore.xminmax.xtk1", "xcore.xminmax.xtkr",
     )),
     Group("source", True, (
-        # bias legs, G sink, replica sinks, low-density bias sink
+        # bias legs, G sink, replica sinks, low-density bias sink, VBNH source
         "xbias.xs1", "xcore.xminmax.xns", "xcore.xminmax.xrs", "xcore.xminmax.xvs",
-        "xcore.xminmax.xts",
+        "xcore.xminmax.xts", "xcore.xminmax.xhp",
         # bias loads and amplifier loads
         "xbias.xp2", "xbias.xp3", "xinput.xrlp", "xinput.xrln",
     )),

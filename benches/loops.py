@@ -48,12 +48,14 @@ LOOPS = (
     Loop("wilson",  "hoomax_core",  "xminmax.g",    FULL_SCALE + CROSSING),
     Loop("clamp_a", "hoomax_core",  "xminmax.vsta", FULL_SCALE + CROSSING, opens=True),
     Loop("clamp_b", "hoomax_core",  "xminmax.vstb", FULL_SCALE + CROSSING, opens=True),
+    Loop("replica", "hoomax_core",  "xminmax.d",    FULL_SCALE),
 )
 
 SUMMARIES = (
     ("pm_rgc_deg",          ("rgp", "rgn"), FULL_SCALE),
     ("pm_wilson_deg",       ("wilson",),    FULL_SCALE),
     ("pm_wilson_sweep_deg", ("wilson",),    CROSSING),
+    ("pm_replica_deg",      ("replica",),   FULL_SCALE),
 )
 
 # least margin over the inputs where the clamp loop closes

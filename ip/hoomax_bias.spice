@@ -13,7 +13,7 @@ XP1   VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4   ad=10   as=10
 
 * VBN, kept apart from the pin
 XP2   VBN  VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4   ad=10   as=10   pd=41  ps=41   $ PMOS unit
-XN2C  VBN  VBNC NN2  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1   ad=5    as=5    pd=21  ps=21   $ cascode, W/L 10 keeps 0.2 V above Vdsat at ff_hot
+XN2C  VBN  VBNC NN2  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=7   l=1   ad=3.5  as=3.5  pd=15  ps=15   $ cascode, one finger of W/L 7 keeps 0.2 V above Vdsat at ff_hot
 XN2   NN2  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit, wide-swing diode
 
 * VBNC
@@ -21,7 +21,7 @@ XP3   VBNC VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4   ad=10   as=10
 XNC   VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=5   ad=1.3  as=1.3  pd=6   ps=6    $ W/L 0.52 puts VBNC near Vgs + 0.5 V
 
 * VBPC
-XS5C  VBPC VBNC NS5  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1   ad=5    as=5    pd=21  ps=21   $ cascode, W/L 10 as in the VBN leg
+XS5C  VBPC VBNC NS5  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=7   l=1   ad=3.5  as=3.5  pd=15  ps=15   $ cascode, as in the VBN leg
 XS5   NS5  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit sink
 XPC   VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=2   ad=1.5  as=1.5  pd=7   ps=7    $ W/L 1.5 sets VBPC about 1.6 V below VDD
 

@@ -32,8 +32,8 @@ DEVICES = [
     ("XP3",   PMOS, 20,    4,    4,  "VBNC", "VBP",  "VDD",  "VDD"),
 
     # cascodes and diodes
-    ("XN2C",  NMOS, 10,    1,    2,  "VBN",  "VBNC", "NN2",  "VSS"),
-    ("XS5C",  NMOS, 10,    1,    2,  "VBPC", "VBNC", "NS5",  "VSS"),
+    ("XN2C",  NMOS, 7,     1,    1,  "VBN",  "VBNC", "NN2",  "VSS"),
+    ("XS5C",  NMOS, 7,     1,    1,  "VBPC", "VBNC", "NS5",  "VSS"),
     ("XNC",   NMOS, 2.6,   5,    1,  "VBNC", "VBNC", "VSS",  "VSS"),
     ("XPC",   PMOS, 3,     2,    1,  "VBPC", "VBPC", "VDD",  "VDD"),
 ]
