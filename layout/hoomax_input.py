@@ -15,10 +15,11 @@ from primitives import NMOS, PMOS, array_row, device_row, label, plot_layout, re
 # ============================================================================
 # Sizes in um after ip/hoomax_input.spice, w is the total over nf fingers. The
 # units of one array share one finger width, so that they fall in one model
-# bin. Fold units are drawn as 2 um fingers, so that a unit of any even width
-# in um still fits its array. PMOS fingers stay at 20 um or less to keep every
-# p+ diffusion within 15 um of its ring (LU.3). A new device needs a row here
-# and a place in ROWS or ARRAYS, a new net a track in TRACKS.
+# bin. Fold units are four 5 um fingers, since finer fingers only multiply the
+# devices that every run of the extracted block evaluates. PMOS fingers stay
+# at 20 um or less to keep every p+ diffusion within 15 um of its ring (LU.3).
+# A new device needs a row here and a place in ROWS or ARRAYS, a new net a
+# track in TRACKS.
 
 #            name      kind  w      l     nf  drain   gate    source  body
 DEVICES = [
@@ -45,26 +46,26 @@ DEVICES = [
     ("XCCN",  NMOS, 20,    20,   1,  "VSS",  "RGN",  "VSS",  "VSS"),
 
     # fold mirror, INP side
-    ("XFDP1", PMOS, 20,    2,    10, "FXP",  "FDP",  "VDD",  "VDD"),
-    ("XFDP2", PMOS, 20,    2,    10, "FXP",  "FDP",  "VDD",  "VDD"),
-    ("XFDP3", PMOS, 20,    2,    10, "FXP",  "FDP",  "VDD",  "VDD"),
-    ("XFDP4", PMOS, 20,    2,    10, "FXP",  "FDP",  "VDD",  "VDD"),
-    ("XFOP1", PMOS, 20,    2,    10, "FYP",  "FDP",  "VDD",  "VDD"),
-    ("XFOP2", PMOS, 20,    2,    10, "FYP",  "FDP",  "VDD",  "VDD"),
-    ("XFOP3", PMOS, 20,    2,    10, "FYP",  "FDP",  "VDD",  "VDD"),
-    ("XFOP4", PMOS, 20,    2,    10, "FYP",  "FDP",  "VDD",  "VDD"),
+    ("XFDP1", PMOS, 20,    2,    4,  "FXP",  "FDP",  "VDD",  "VDD"),
+    ("XFDP2", PMOS, 20,    2,    4,  "FXP",  "FDP",  "VDD",  "VDD"),
+    ("XFDP3", PMOS, 20,    2,    4,  "FXP",  "FDP",  "VDD",  "VDD"),
+    ("XFDP4", PMOS, 20,    2,    4,  "FXP",  "FDP",  "VDD",  "VDD"),
+    ("XFOP1", PMOS, 20,    2,    4,  "FYP",  "FDP",  "VDD",  "VDD"),
+    ("XFOP2", PMOS, 20,    2,    4,  "FYP",  "FDP",  "VDD",  "VDD"),
+    ("XFOP3", PMOS, 20,    2,    4,  "FYP",  "FDP",  "VDD",  "VDD"),
+    ("XFOP4", PMOS, 20,    2,    4,  "FYP",  "FDP",  "VDD",  "VDD"),
     ("XFDCP", PMOS, 80,    1,    4,  "FDP",  "VBPC", "FXP",  "VDD"),
     ("XFOCP", PMOS, 80,    1,    4,  "A",    "VBPC", "FYP",  "VDD"),
 
     # fold mirror, INN side
-    ("XFDN1", PMOS, 20,    2,    10, "FXN",  "FDN",  "VDD",  "VDD"),
-    ("XFDN2", PMOS, 20,    2,    10, "FXN",  "FDN",  "VDD",  "VDD"),
-    ("XFDN3", PMOS, 20,    2,    10, "FXN",  "FDN",  "VDD",  "VDD"),
-    ("XFDN4", PMOS, 20,    2,    10, "FXN",  "FDN",  "VDD",  "VDD"),
-    ("XFON1", PMOS, 20,    2,    10, "FYN",  "FDN",  "VDD",  "VDD"),
-    ("XFON2", PMOS, 20,    2,    10, "FYN",  "FDN",  "VDD",  "VDD"),
-    ("XFON3", PMOS, 20,    2,    10, "FYN",  "FDN",  "VDD",  "VDD"),
-    ("XFON4", PMOS, 20,    2,    10, "FYN",  "FDN",  "VDD",  "VDD"),
+    ("XFDN1", PMOS, 20,    2,    4,  "FXN",  "FDN",  "VDD",  "VDD"),
+    ("XFDN2", PMOS, 20,    2,    4,  "FXN",  "FDN",  "VDD",  "VDD"),
+    ("XFDN3", PMOS, 20,    2,    4,  "FXN",  "FDN",  "VDD",  "VDD"),
+    ("XFDN4", PMOS, 20,    2,    4,  "FXN",  "FDN",  "VDD",  "VDD"),
+    ("XFON1", PMOS, 20,    2,    4,  "FYN",  "FDN",  "VDD",  "VDD"),
+    ("XFON2", PMOS, 20,    2,    4,  "FYN",  "FDN",  "VDD",  "VDD"),
+    ("XFON3", PMOS, 20,    2,    4,  "FYN",  "FDN",  "VDD",  "VDD"),
+    ("XFON4", PMOS, 20,    2,    4,  "FYN",  "FDN",  "VDD",  "VDD"),
     ("XFDCN", PMOS, 80,    1,    4,  "FDN",  "VBPC", "FXN",  "VDD"),
     ("XFOCN", PMOS, 80,    1,    4,  "B",    "VBPC", "FYN",  "VDD"),
 
