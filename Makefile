@@ -11,6 +11,8 @@ LAYOUTS := hoomax_core hoomax_bias hoomax_input
 
 LINEARITY := build/linearity
 
+SIGNOFF_LOGS := build/logs
+
 CROSSINGS        := build/crossings
 CROSSING_BENCHES := static headroom loops startup
 CROSSING_JOBS    ?= 2
@@ -62,12 +64,19 @@ test: pytest signoff pending
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, so that the drawn leaves fill the cores
+# that the channel's fault reruns leave idle. Each log is printed whole at the end.
 signoff: $(VENV)/ready layout
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; for config in $(CONFIGS); do \
+	  log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	  ( start=$$(date +%s); signoff run $$config -j $(JOBS) > $$log 2>&1; status=$$?; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s" >> $$log; exit $$status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$failed
 
 # crossings of the ranges, outside CI: each block's shortest bench at the
 # supply ends that the locked corners do not pair, then with the passives
