@@ -35,12 +35,15 @@ XNS   G    VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=216 l=2.7 ad=108  as=10
 * ============================================================================
 * steering pair, excess of the larger branch into C
 * ============================================================================
-* Both wells sit on VBNC, above A, B and C at every input. A well on its own
-* source left the off device's drain diode forward-biased once its branch ran
-* dry beyond full scale, while C stayed up on the other branch's 60 uA.
+* Both wells sit on VBNH, at least 0.5 V above A, B and C at every input, so
+* neither diode of a steering device can conduct. A well on its own source
+* left the off device's drain diode forward-biased by 0.6 V once its branch
+* ran dry beyond full scale, while C stayed up on the other branch's 60 uA.
+* The replica's wells sit on VBNH too, so both sides of the replica loop see
+* the same body effect.
 
-XSA   C    VSTA A    VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNC, short for a low A at 40 uA
-XSB   C    VSTB B    VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNC
+XSA   C    VSTA A    VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNH, short for a low A at 40 uA
+XSB   C    VSTB B    VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ well on VBNH
 
 * ============================================================================
 * clamp: A against B, amplified onto the steering gates
@@ -52,7 +55,7 @@ XSB   C    VSTB B    VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20
 
 XTK1  SK   VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ unit of XPQ, tail from the replica loop
 XTK2  SK   VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ unit, RL times half the tail is the balance level
-XKA   VSTA A    SK   SK   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25   as=25   pd=101 ps=101  $ own well, 4 to 12 uA near weak inversion, gain 4 to 5
+XKA   VSTA A    SK   SK   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25   as=25   pd=101 ps=101  $ own well, 1 to 10 uA near weak inversion
 XKB   VSTB B    SK   SK   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25   as=25   pd=101 ps=101  $ matched to XKA
 XRLA  VSTA VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=90                                           $ 90 kOhm with the gate of XSA, a pole near 30 MHz
 XRLB  VSTB VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=90                                           $ matched to XRLA
@@ -73,13 +76,13 @@ XRS   RR   VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=5.4 ad=6.8 as=6.
 XTKR  SKR  VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ one unit, half the clamp tail
 XKR   VSTR RR   SKR  SKR  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25   as=25   pd=101 ps=101  $ XKA at balance, so SKR sits at SK
 XRLR  VSTR VSS  VSS  sky130_fd_pr__res_high_po_0p35 l=90                                           $ as XRLA
-XSR1  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit of XSA, 5 units, well as XSA
-XSR2  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR3  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR4  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
-XSR5  D    VSTR RR   VBNC sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR1  D    VSTR RR   VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit of XSA, 5 units, well as XSA
+XSR2  D    VSTR RR   VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR3  D    VSTR RR   VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR4  D    VSTR RR   VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
+XSR5  D    VSTR RR   VBNH sky130_fd_pr__pfet_g5v0d10v5 w=40  l=0.5 ad=20   as=20   pd=81  ps=81   $ unit
 XVS   D    VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.42 as=0.42 pd=2   ps=2    $ 30 to 50 nA, the longest device the models cover
-XVP   VPC  D    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2   ad=2    as=2    pd=9   ps=9    $ 4 to 12 uA into XPQ
+XVP   VPC  D    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2   ad=2    as=2    pd=9   ps=9    $ 1 to 10 uA into XPQ
 XPQ   VPC  VPC  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4   ad=16   as=16   pd=65  ps=65   $ unit of XTK
 XCD   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  $ 1 pF on the source rail of XVP, so a supply ripple leaves D alone
 
@@ -112,6 +115,6 @@ XMXC  MAXN VBNH MXN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20
 
 * VBNH, two NMOS Vgs above VSS
 XHP   VBNH VBP  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4   ad=5    as=5    pd=21  ps=21   $ half a VBP unit, 5 uA
-XH2   VBNH VBNH VH   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2   ad=3    as=3    pd=13  ps=13   $ W/L 3, VBNH near 2.2 V with XH1
+XH2   VBNH VBNH VH   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2   ad=3    as=3    pd=13  ps=13   $ W/L 3, VBNH 2.0 to 2.4 V with XH1
 XH1   VH   VH   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2   ad=3    as=3    pd=13  ps=13   $ as XH2
 .ends hoomax_minmax

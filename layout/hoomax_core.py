@@ -44,8 +44,8 @@ DEVICES = [
     ("XNS",   NMOS, 216,   2.7,  12, "G",    "VBN",  "VSS",  "VSS"),
 
     # steering pair
-    ("XSA",   PMOS, 40,    0.5,  2,  "C",    "VSTA", "A",    "VBNC"),
-    ("XSB",   PMOS, 40,    0.5,  2,  "C",    "VSTB", "B",    "VBNC"),
+    ("XSA",   PMOS, 40,    0.5,  2,  "C",    "VSTA", "A",    "VBNH"),
+    ("XSB",   PMOS, 40,    0.5,  2,  "C",    "VSTB", "B",    "VBNH"),
 
     # clamp, nf of a resistor is its number of segments
     ("XTK1",  PMOS, 32,    4,    2,  "SK",   "VPC",  "VDD",  "VDD"),
@@ -66,7 +66,7 @@ DEVICES = [
     ("XKR",   PMOS, 50,    0.5,  4,  "VSTR", "RR",   "SKR",  "SKR"),
     ("XRLR",  RES,  0.35,  90,   6,  "VSTR", None,   "VSS",  "VSS"),
     # XSR1 to XSR5 of the schematic, one row of ten fingers of XSA's width
-    ("XSR",   PMOS, 200,   0.5,  10, "D",    "VSTR", "RR",   "VBNC"),
+    ("XSR",   PMOS, 200,   0.5,  10, "D",    "VSTR", "RR",   "VBNH"),
     ("XVS",   NMOS, 0.42,  20,   1,  "D",    "VBN",  "VSS",  "VSS"),
     ("XVP",   NMOS, 4,     2,    1,  "VPC",  "D",    "VSS",  "VSS"),
     ("XPQ",   PMOS, 32,    4,    2,  "VPC",  "VPC",  "VDD",  "VDD"),
