@@ -16,11 +16,11 @@ COUPLING_LOW   = 100e3
 COUPLING_HIGH  = 10e6
 
 # load source of each copy of the channel and its DC input, as in the deck
-INPUTS = {"vo1": -10e-6, "vo2": 0.0, "vo3": 10e-6}
+INPUTS = {"vo1": -20e-6, "vo2": -10e-6, "vo3": 0.0, "vo4": 10e-6, "vo5": 20e-6}
 
 
 def label(current):
-    """Figure-name form of a DC input: m10, 0, p10."""
+    """Figure-name form of a DC input: m20, m10, 0, p10, p20."""
     if current == 0:
         return "0"
     return f"{'p' if current > 0 else 'm'}{abs(current) * 1e6:g}"

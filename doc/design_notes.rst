@@ -2,8 +2,9 @@
 hoomax design notes
 ============================
 
-Each design failure met while the transistor-level channel was built and
-its core drawn is listed with its cause and its fix. Figures are from the
+Each design failure met while the transistor-level channel was built, its
+leaves drawn and the channel held against supply ripple and fault current
+is listed with its cause and its fix. Figures are from the
 schematic at the typical corner (tt) unless a corner or the extracted core
 is named. Figures given with a bench
 name come from ``signoff sim`` runs of that bench. Node voltages, and the
@@ -373,3 +374,145 @@ a 1 MHz ratio of 0.989 at tt, where the transistors give 0.993. The model's
 pole is a small-signal figure taken at +10 µA, and the model holds no
 large-signal hand-over, so the difference was not analysed further and the
 1 MHz ratio is quoted from the transistors only.
+
+9. Supply rejection
+===================
+
+The supply bench (``rejection``, an AC run with VDD as the source at DC
+inputs of -10, 0 and +10 µA) and the ripple bench first ran on the channel
+as it was signed off, with the extracted core. They gave 101 nA/V at
+100 kHz at tt and 140 nA/V at ss_hot, an equivalent coupling of 568 fF at
+tt and 677 fF at ss_hot near 1.5 MHz, and 42 nA and 203 nA peak to peak for
+a 200 mV ripple at 100 kHz (runs of ``signoff sim signoff/hoomax.toml
+rejection ripple --corner tt`` and ``ss_hot``, 2026-12-25). Two causes were
+found by giving each block its own supply source in a scratch AC run, with
+ideal bias lines referred to their own rails.
+
+- XCD, the 1 pF capacitor of the replica loop, was a PMOS capacitor from D
+  to VDD, while D drives XVP, whose source is VSS. D followed VDD above
+  100 kHz, so the clamp tail and the steering gates did too, and the
+  min-max block alone passed 2.6 µA/V at 1 MHz at tt. XCD is now a MIM
+  capacitor of 22 µm by 22 µm from D to VSS, and the block passes 72 nA/V
+  at 1 MHz.
+- MAXN, the gate of the PMOS output diode, follows VDD, so the max copies
+  under it see every supply step across their drains. The self-cascode
+  XMCC, whose lower devices work in triode, changed the max current by
+  72 nA/V, half of which reached IOUT. Both copies now sink through one
+  more cascode, XMXC, whose gate VBNH stands two NMOS Vgs above VSS (XH1
+  and XH2 fed with 5 µA by XHP). MXN then stays near 1 V at every input,
+  and the output mirror passes 5 to 10 nA/V of its own.
+
+Note that the coupling line binds at its low end: 100 fF at 100 kHz is
+63 nA/V, so the low-frequency rejection, not the high-frequency coupling,
+sets the supply_coupling figure at every corner. With both changes the
+rejection bench gives 28 to 41 nA/V and 44 to 65 fF, worst at ss_cold and
+100 kHz, and the ripple bench 5.7 to 6.8 nA peak to peak. The static error
+fell as well, from 74 to 13 nA at tt, since the max copy no longer loses
+current to MAXN's swing over the input range.
+
+10. Fault current and junctions
+===============================
+
+During a ±100 µA fault the lighter input left regulation and rose to
+6.53 V at tt (6.61 V at ss_hot), which put 6.5 V across the gate of the RGC
+amplifier on that side (fault bench on the channel as signed off). The
+inputs are now clamped to each other by XCLP and XCLN, one diode-connected
+nfet each way, W/L 40/1. The excess beyond Idc returns to the other input,
+the lighter input stays at or below 2.5 V (ss_cold, 3.0 V supply), and the
+heavier branch carries about 2 Idc. Inside full scale the inputs differ by
+less than 2 mV, so the clamp's channels pass below 0.1 pA, while its
+junctions leak about 0.65 nA into the substrate from each input at 125 °C,
+the same on both sides (static bench).
+
+The fault bench also found the drain-to-well junction of the off steering
+device forward-biased by 0.77 V at tt during the fault, and the overload
+bench by 0.61 V at ±30 µA (finding 2.3 of the design review). Once a branch
+runs dry its node falls to 0.75 V while C stays near 1.3 V on the other
+branch's 60 µA. A catch that holds the low node within 0.3 V of C was
+rejected, because inside full scale C already stands up to 0.27 V above the
+low node at ss_hot (+20 µA), which leaves a window of some 30 mV between
+the catch being off at full scale and on at the limit. The wells of XSA,
+XSB and their replica XSR were moved off their sources instead, first onto
+VBNC, the shared cascode bias at 1.40 to 1.54 V, which stands above A, B
+and C at every input and at both fault levels. Two failures followed.
+
+- At sf, -40 °C and 3.0 V, outside the locked corners, the replica loop ran
+  out of range (a review finding, section 6 of the design review): the
+  tail fell to 31 nA and the off XSA conducted backwards, a static error of
+  -1.06 µA at ±20 µA in a scratch run.
+- Every DC point of the extracted channel took about 60 % more Newton
+  iterations, and the sign-off run grew by minutes (section 11).
+
+The wells now sit on VBNH, 2.0 to 2.4 V over the corners and local to each
+channel. It stands at least 0.5 V above A, B and C at every input, the
+steering devices and the replica see the same body effect of 0.7 to 1.1 V,
+and the sf, -40 °C case gives -27 nA. The clamp tail is lower, 2.4 µA at
+ss_cold against 4.3 µA with the wells on their sources, and the 1 MHz ratio
+falls from 0.992 to 0.988 at ss_cold, still inside its row. No junction
+outside the clamp is forward-biased in the fault and overload benches at
+any corner, and during the 10 µs power-up ramp A, B, C, RR and D rise at
+most 64 mV above VBNH (scratch start-up run at ss_cold).
+
+The fault bench met three failures of its own.
+
+- The trapezoidal rule left the load capacitor's current ringing step to
+  step by ±0.5 µA after the return from 100 µA at ff_cold and ff_hot,
+  undamped until the end of the hold, so the recovery time could not be
+  judged. The node voltages had settled. The bench now integrates with
+  Gear, and the recovery reads 0.38 to 0.51 µs.
+- The junction figure read 0 V at every corner, because a junction whose
+  two sides are one net (a body on its source) is counted and never
+  reverses. The figure is kept, since the row holds it, and the bench
+  prints the largest bias across two nets beside it, which is negative
+  when every such junction is reversed.
+- The clamp is found by its nets, since its devices are renumbered in the
+  extracted netlist. ngspice gives a device's drain current [id] as a
+  magnitude, whichever way the channel conducts, and the junction leakage
+  apart in [ibd] and [ibs], so the static bench, now a command bench,
+  prints the two apart as clamp_channel_pa and clamp_junction_pa.
+
+11. Drawing the input stage and the bias tree
+=============================================
+
+The drawing of a device row, a guard ring and a strap moved from the core's
+script into layout/primitives.py, and the core's GDS came out unchanged
+(an XOR of both gave no shapes). The failures met while the two leaves were
+drawn and the channel was simulated with all three leaves extracted are
+listed below.
+
+- Both circuit faults of the channel patched only ip/hoomax_input.spice, so
+  once the input stage was extracted they would no longer have been
+  simulated (finding 21 of the design review). Each now patches the
+  schematic and the drawing together and is built by ``make layout``, and
+  the rows static_error and model_static_error still catch them.
+- The core's sign-off failed its lock check before anything was drawn,
+  because the lock had gained the limits files of the leaves and tops. They
+  are copied unchanged.
+- The shared layout plot drew a layer that a cell does not hold as
+  diffusion, because KLayout gives no layer index for it and layer 0 was
+  read. The plot now skips such layers.
+- The fold units were first drawn as 2 µm fingers, so that one unit could
+  be drawn 4 µm wider for the planted fault. The extracted input stage then
+  held 228 MOSFETs, and every run of the channel slowed by about a factor
+  of two. The units are now four 5 µm fingers, and the planted fault draws
+  one unit with six.
+- A check that every INN-side part carries its INP twin's nets stopped
+  ``make layout`` under the planted gate fault, which the sign-off counts
+  as a crash, not a catch. The mirroring is kept by placement alone.
+- With the drawn bias tree the headroom of XN2C, the cascode of the VBN
+  leg, fell from 0.206 V to 0.198 V at ff_hot, because two 5 µm fingers do
+  not behave as the schematic's one 10 µm device. XN2C and XS5C are now
+  one 7 µm finger each, which gives 0.216 V.
+- Under the sign-off's simulator settings (ngbehavior=hsa) ngspice runs a
+  whole operating point, with gmin stepping, at every point of a DC sweep,
+  about 1000 Newton iterations, where the same netlist without that mode
+  needs a few. With every leaf extracted a point cost about a second, the
+  crossover bench took 400 s a corner, and the whole sign-off 19 minutes on
+  8 cores. The crossover bench now solves only the eight inputs that its
+  ratios use, with the same figures to 4e-7, the input bench steps by
+  1 µA, the fold units lost their fine fingers, the steering wells moved
+  to VBNH (which took the core bench from 143000 to 78000 iterations at
+  tt), and the configurations run at once. The settings are the
+  sign-off's and are kept.
+- Runs of a copied deck by hand gave other figures (203 nA against 208 nA
+  of ripple at ss_hot) until the sign-off's .spiceinit was copied too.

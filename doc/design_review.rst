@@ -185,24 +185,26 @@ the project's own benches with the extracted core, from the sign-off run of
        the clamp tail starts near nine times its final value and the
        steering gates settle only after some 47 µs
      - minor
-     - No fix taken yet. A project scratch run of the start-up deck at
-       ss_cold and 3.6 V with the extracted core kept the output within
-       400 nA from 10 µs on at zero and +10 µA. The proposed fix, XCD
-       returned to VSS as a MIM capacitor, would change the drawn core.
-     - startup bench, row startup (83.8 nA worst, ff_hot; 66.1 nA at
-       ss_cold and 3.6 V)
+     - XCD is now a MIM capacitor from D to VSS, the rail of XVP's source,
+       which was taken for supply rejection (section 5, finding 17). D no
+       longer follows the supply up; in a scratch run of the start-up deck
+       with the extracted core it settles by 20 µs at ss_cold, and the
+       output is within 400 nA by 10 µs. The replica loop that XCD
+       compensates is probed in the loops bench.
+     - startup bench, row startup; loops bench, project row pm_replica
    * - 2.3
      - ±30 µA overload at ss_hot: the low node falls to 0.75 V with C at
        1.33 V, so the off steering device's drain diode to its well (tied
        to A or B) is forward biased by 0.58 V and 3.3 µA leaks from C
      - minor
-     - No fix taken. Recovery is met, and at ±20 µA the forward bias stays
-       below 0.30 V. The vertical PNP that this diode forms with the
-       substrate is not in the device models, so latch-up is not
-       simulated. The steering devices sit in their own wells inside
-       guard rings in the drawn core.
-     - overload bench, project row overload_recovery (0.071 µs worst,
-       ss_hot)
+     - The wells of the steering devices and their replica now sit on
+       VBNH, at least 0.5 V above A, B and C at every input (section 5,
+       finding 18, and design notes section 10). The fault and overload
+       benches print the largest forward bias of every junction outside
+       the input clamp. The vertical PNP of a p+ diffusion in its well is
+       not in the device models, so latch-up itself is not simulated.
+     - fault and overload benches, project rows junction_forward_v and
+       junction_forward_overload
    * - 2.4
      - Follower tail XT at ss, -40 °C, 3.0 V and zero input keeps 0.19 V
        above Vdsat
@@ -226,7 +228,9 @@ the project's own benches with the extracted core, from the sign-off run of
      - With the continuous models the loads are 90.5 kΩ at 27 °C and
        96 kΩ at 125 °C, so that comment stands. Operating points at the
        five corners gave 30 to 50 nA in XVS, 4 to 12 µA in XVP and 8 to
-       24 µA in the clamp tail, and the comments now say so. VBP stays in
+       24 µA in the clamp tail, and the comments said so. With the wells
+       on VBNH (section 6) they read 30 to 50 nA, 1.2 to 9.4 µA and 2.4 to
+       19 µA. VBP stays in
        the port list, since the drawn core and its locked bench use it.
      - comments of ip/hoomax_minmax.spice
 
@@ -237,3 +241,82 @@ to 5.0, a 1 MHz ratio of 0.990 at ss, 125 °C and 3.0 V, Wilson margins of
 tail that tracks from 8 to 18 µA over temperature. It did not check the
 input stage, the bias tree, the output mirror, the extracted layout, noise
 or mismatch, start-up at the other corners, or latch-up.
+
+5. Beyond the specification
+===========================
+
+Section 8 of the plan (supply rejection, fault current, power-down, a
+second matched channel, the whole channel drawn, views) was read by one
+fresh reviewer before it was built, with the specification, the plan, the
+netlists of the signed-off channel and their figures. The findings and what
+was done with each are listed in the next table. The "before" figures come
+from the new benches run on the channel as it was signed off (extracted
+core, schematic input stage and bias tree), the "after" figures from the
+sign-off run of 2026-12-25 with all three leaves extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 40 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken, or reason for none
+     - Covered by
+   * - 17
+     - AC supply run at +10 µA, and a 200 mV ripple at 100 kHz
+     - serious
+     - The supply rows are limited to 100 nA/V from 100 Hz to 100 kHz, an
+       equivalent coupling of 100 fF from 100 kHz to 10 MHz, and 40 nA
+       peak to peak of ripple. XCD now returns to VSS, and the max copies
+       under MAXN sink through one more cascode (design notes section 9).
+       Before: 101 nA/V (tt) and 140 nA/V (ss_hot), 568 fF and 677 fF,
+       42 nA and 203 nA of ripple. After: 27.7 to 41.2 nA/V, 44.1 to
+       65.5 fF and 5.6 to 6.8 nA over the five corners, worst at ss_cold.
+     - rejection and ripple benches, project rows supply_rejection,
+       supply_coupling and supply_ripple
+   * - 18
+     - ±100 µA fault for 50 µs, and the ±30 µA overload at ss_hot
+     - serious
+     - A diode-connected nfet each way between INP and INN, and the
+       steering wells on VBNH (design notes section 10). Before: the
+       lighter input at 6.53 V (tt) and 6.61 V (ss_hot), 6.5 V on the
+       gate of the RGC amplifier, junctions forward-biased by 0.77 V
+       (fault) and 0.61 V (overload). After: the inputs keep at least
+       0.449 V of margin (ss_cold), no gate sees more than 3.24 V
+       (ff_hot), the output recovers within 0.51 µs, and no junction
+       outside the clamp is forward-biased.
+     - fault and overload benches, project rows fault_input_margin,
+       fault_gate_v, fault_recovery, junction_forward_v and
+       junction_forward_overload
+   * - 19
+     - EN low with ±20 µA in the transformer, ff_hot
+     - serious
+     - Not built yet. Note that the steering wells now sit on VBNH, so a
+       power-down that pulls VBNH low must pull A, B, C, RR and D below it
+       too.
+     - signoff/pending, item power_down
+   * - 20
+     - |IOUT1 - IOUT2| over 30 mismatch samples at ±20 µA
+     - serious
+     - Not built yet.
+     - signoff/pending, item dual_channel
+   * - 21
+     - The channel run with hoomax_input drawn
+     - serious
+     - Both circuit faults patch ip/hoomax_input.spice and
+       layout/hoomax_input.py together and are built by ``make layout``.
+       The core's via fault is re-based on layout/primitives.py. The drawn
+       input stage and bias tree each carry a layout fault that LVS
+       catches (a gate of XRAN drawn on INP, the drain of XS5 drawn on
+       NN2). All five were caught in the sign-off run.
+     - the [[fault]] entries of signoff/hoomax.toml,
+       signoff/hoomax_core.toml, signoff/hoomax_input.toml and
+       signoff/hoomax_bias.toml
+
+The minor findings of that round were the dual's supply budget (1200 µA,
+two channels), the CI budget of 15 minutes on 8 cores with the channel's
+rows on hoomax alone, a hand estimate of 7.6 to 8 V at the lighter input
+without a clamp, and EN as a VDD-level input. The budget is met by the CI
+run that the closing record names. The others belong to parts not built
+yet.

@@ -23,6 +23,6 @@ XNC   VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=5   ad=1.3  as=1.
 * VBPC
 XS5C  VBPC VBNC NS5  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=7   l=1   ad=3.5  as=3.5  pd=15  ps=15   $ cascode, as in the VBN leg
 XS5   NS5  VBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=27  l=5.4 ad=13.5 as=13.5 pd=55  ps=55   $ unit sink
-XPC   VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=2   ad=1.5  as=1.5  pd=7   ps=7    $ W/L 1.5 sets VBPC about 1.6 V below VDD
+XPC   VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2   ad=1.3  as=1.3  pd=6   ps=6    $ W/L 1.25 sets VBPC low enough that the mirrors under it keep their output resistance at 50 uA
 
 .ends hoomax_bias

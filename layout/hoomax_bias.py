@@ -35,7 +35,7 @@ DEVICES = [
     ("XN2C",  NMOS, 7,     1,    1,  "VBN",  "VBNC", "NN2",  "VSS"),
     ("XS5C",  NMOS, 7,     1,    1,  "VBPC", "VBNC", "NS5",  "VSS"),
     ("XNC",   NMOS, 2.6,   5,    1,  "VBNC", "VBNC", "VSS",  "VSS"),
-    ("XPC",   PMOS, 3,     2,    1,  "VBPC", "VBPC", "VDD",  "VDD"),
+    ("XPC",   PMOS, 2.5,   2,    1,  "VBPC", "VBPC", "VDD",  "VDD"),
 ]
 
 # Arrays with one dummy at each end on the rail. A device listed twice gives

@@ -213,7 +213,7 @@ def test_the_whole_channel_flattened(cases):
     assert len(walked.devices) == mosfets
     devices = by_finger(walked)
     assert devices["xdut.xcore.xminmax.xsa"].nodes == (
-        "xdut.xcore.xminmax.c", "xdut.xcore.xminmax.vsta", "xdut.a", "xdut.vbnc",
+        "xdut.xcore.xminmax.c", "xdut.xcore.xminmax.vsta", "xdut.a", "xdut.xcore.xminmax.vbnh",
     )
     assert walked.ports["vss"] == "0"
 

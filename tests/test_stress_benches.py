@@ -195,9 +195,11 @@ def rejection_vectors():
     capacitive = 1j * 2 * math.pi * SWEEP * 300e-15
     return {
         "frequency": SWEEP + 0j,
-        "i(vo1)": np.full(SWEEP.shape, 57e-9 + 0j),
-        "i(vo2)": np.full(SWEEP.shape, 20e-9 + 0j) + capacitive,
-        "i(vo3)": np.full(SWEEP.shape, 8e-9 + 0j),
+        "i(vo1)": np.full(SWEEP.shape, 31e-9 + 0j),
+        "i(vo2)": np.full(SWEEP.shape, 57e-9 + 0j),
+        "i(vo3)": np.full(SWEEP.shape, 20e-9 + 0j) + capacitive,
+        "i(vo4)": np.full(SWEEP.shape, 8e-9 + 0j),
+        "i(vo5)": np.full(SWEEP.shape, 44e-9 + 0j),
     }
 
 
@@ -211,10 +213,13 @@ def test_rejection_post_figures(tmp_path):
     assert found["rejection_worst_hz"] == pytest.approx(1e5)
     assert found["rejection_m10_na_v"] == pytest.approx(57.0)
     assert found["rejection_p10_na_v"] == pytest.approx(8.0)
+    assert found["rejection_m20_na_v"] == pytest.approx(31.0)
+    assert found["rejection_p20_na_v"] == pytest.approx(44.0)
     assert found["coupling_ff"] == pytest.approx(math.hypot(300, 20e-9 / (2 * math.pi * 1e5) * 1e15), rel=1e-4)
     assert found["coupling_worst_hz"] == pytest.approx(1e5)
     assert found["coupling_worst_input_ua"] == 0
     assert found["coupling_m10_ff"] == pytest.approx(57e-9 / (2 * math.pi * 1e5) * 1e15, rel=1e-4)
+    assert found["coupling_p20_ff"] == pytest.approx(44e-9 / (2 * math.pi * 1e5) * 1e15, rel=1e-4)
 
 
 def test_rejection_post_without_a_vector_fails(tmp_path):
