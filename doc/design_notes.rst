@@ -211,11 +211,12 @@ out. These are ss_cold at 3.6 V, ff_hot at 3.0 V, and each ss and ff corner
 with its resistors and capacitors on the other side, taken from the kit's
 own rescap sections. A crossed corner keeps the name of its locked corner,
 so ss_cold_rc_low is ss_cold with low resistors and capacitors.
-``make crossings`` runs every case with the extracted hoomax_core and the
-schematics of the other blocks. It generates
-build/crossings/hoomax_passives.toml for the crossed passives and collects
-the figures in build/crossings/values.csv. The figures below come from the
-run of 2026-12-25 00:57 UTC.
+``make crossings`` runs every case with all three leaves extracted. It
+generates build/crossings/hoomax_passives.toml for the crossed passives and
+collects the figures in build/crossings/values.csv. The figures below come
+from the run of 2026-12-25 08:29 UTC, after the supply and fault changes of
+sections 9 and 10. An earlier run of 00:57 UTC, on the channel with only
+the core drawn, also met every row.
 
 The next table gives the figures of each crossing. Every row that the four
 benches hold is met at every crossing.
@@ -229,58 +230,58 @@ benches hold is met at every crossing.
      - RGC margin
      - Wilson margin, sweep
      - Clamp margin
+     - Replica margin
      - Start-up error
-     - Result
    * - ss_cold, 3.6 V
-     - 92.8 nA
-     - 0.600 V, XCA at +20 µA
-     - 85.6°
-     - 58.2°, 58.3°
-     - 65.5°
-     - 66.1 nA
-     - met
+     - 10.3 nA
+     - 0.595 V, XCA at +20 µA
+     - 85.3°
+     - 55.0°, 55.1°
+     - 120.7°
+     - 77.1°
+     - 10.6 nA
    * - ff_hot, 3.0 V
-     - 66.3 nA
-     - 0.210 V, XN2C at +20 µA
-     - 85.7°
-     - 57.7°, 57.7°
-     - 70.8°
-     - 51.5 nA
-     - met
+     - 25.6 nA
+     - 0.219 V, XN2C at +20 µA
+     - 85.4°
+     - 53.8°, 53.8°
+     - 75.5°
+     - 66.9°
+     - 15.0 nA
    * - ss_cold_rc_low
-     - 28.1 nA
-     - 0.218 V, XT at zero input
-     - 85.7°
-     - 53.1°, 53.2°
-     - 70.1°
-     - 28.2 nA
-     - met
+     - 24.1 nA
+     - 0.216 V, XT1 at zero input
+     - 85.3°
+     - 48.7°, 48.7°
+     - 128.9°
+     - 78.4°
+     - 16.4 nA
    * - ss_hot_rc_low
-     - 48.6 nA
-     - 0.254 V, XN2C at +20 µA
-     - 85.8°
-     - 57.6°, 57.6°
-     - 71.4°
-     - 42.5 nA
-     - met
+     - 33.1 nA
+     - 0.268 V, XN2C at zero input
+     - 85.4°
+     - 53.7°, 53.7°
+     - 76.8°
+     - 71.8°
+     - 10.6 nA
    * - ff_cold_rc_high
-     - 103.8 nA
-     - 0.552 V, XCB at -20 µA
-     - 85.6°
-     - 58.3°, 58.3°
-     - 62.3°
-     - 69.7 nA
-     - met
+     - 16.8 nA
+     - 0.548 V, XCA at +20 µA
+     - 85.3°
+     - 55.1°, 55.1°
+     - 98.8°
+     - 68.7°
+     - 16.8 nA
    * - ff_hot_rc_high
-     - 124.0 nA
-     - 0.206 V, XN2C at +20 µA
-     - 85.7°
-     - 62.0°, 62.0°
-     - 65.0°
-     - 83.8 nA
-     - met
+     - 9.7 nA
+     - 0.215 V, XDCC at zero input
+     - 85.4°
+     - 59.1°, 59.2°
+     - 71.2°
+     - 65.8°
+     - 9.7 nA
 
-The commands were the following, each with ``-j 2``.
+The commands were the following, each with ``-j 4``.
 
 .. list-table::
    :header-rows: 1
@@ -297,19 +298,17 @@ The commands were the following, each with ``-j 2``.
 A crossed passive corner gives nearly the figures of its locked corner,
 because the only resistors of the channel are the clamp loads, which set
 the clamp gain and not an operating point that a row holds. The least
-Wilson margin is 53.1° at ss_cold_rc_low, against 58.2° at ss_cold with its
+Wilson margin is 48.7° at ss_cold_rc_low, against 55.0° at ss_cold with its
 own capacitors, since the low MIM capacitance at A and B moves the dominant
-pole of the Wilson loop up. The least headroom is 0.206 V at
-ff_hot_rc_high, on XN2C, the cascode of the VBN leg in the bias tree.
+pole of the Wilson loop up. The least headroom is 0.215 V at
+ff_hot_rc_high, on XDCC, the upper half of the self-cascode C diode, at zero
+input.
 
-The mirror devices under the cascodes keep 0.039 V to 0.074 V above Vdsat
-at every locked corner and crossing, least at XOM, the min/2 sink of the
-output mirror, at zero input. The lower halves of the self-cascode C diode
-and its max copy (XDC1, XMC1) stand 0.08 V to 0.16 V below Vdsat, in triode
-by design. Both figures are printed by the headroom bench as
+The mirror devices under the cascodes keep 0.039 V to 0.070 V above Vdsat
+at every crossing, and the lower halves of the self-cascode C diode and its
+max copy (XDC1, XMC1) stand 0.08 V to 0.16 V below Vdsat, in triode by
+design. Both figures are printed by the headroom bench as
 ``mirror_margin_v`` and ``selfcascode_margin_v`` and are not held to 0.2 V.
-They come from headroom runs at each locked corner and crossing after the
-two were printed apart, on 2026-12-25, with the same margins as above.
 
 7. Drawing and extracting the core
 ==================================

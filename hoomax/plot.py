@@ -4,13 +4,14 @@
 
 import argparse
 import importlib.util
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from hoomax import loop, measure, raw
+from hoomax import loop, measure, probe, raw
 
 ROOT        = Path(__file__).resolve().parents[1]
 LIMITS      = ROOT / "signoff" / "hoomax.limits.toml"
@@ -18,6 +19,8 @@ LOOPS_BENCH = ROOT / "benches" / "loops.py"
 AMPLITUDE   = 20e-6
 FREQUENCY   = 10e3
 CORE        = "hoomax_core"
+LEAVES      = ("hoomax_bias", "hoomax_input", "hoomax_core")
+EXTRACTED   = re.compile(r"x\d+")
 
 FIGURE_SIZE = (6.4, 4.8)
 DPI         = 100
@@ -75,7 +78,7 @@ def plot_rectified(raw_path, png_path, corner):
     upper.plot(time * 1e6, ideal * 1e6, "--", label="|Iin|")
     upper.set_ylabel("current (uA)")
     upper.legend(loc="upper right")
-    upper.set_title(f"10 kHz, 20 uA sine, extracted core at {corner}")
+    upper.set_title(f"10 kHz, 20 uA sine, extracted channel at {corner}")
     lower.plot(time * 1e6, (output - ideal) * 1e9)
     lower.set_ylabel("Iout - |Iin| (nA)")
     lower.set_xlabel("time (us)")
@@ -159,7 +162,7 @@ def plot_transfer(raw_path, png_path, corner):
     upper.plot(sweep * 1e6, source * 1e6, "--", label="|Iin|")
     upper.set_ylabel("current (uA)")
     upper.legend(loc="upper center")
-    upper.set_title(f"DC transfer, extracted core, {corner}")
+    upper.set_title(f"DC transfer, extracted channel, {corner}")
     lower.plot(sweep * 1e6, (output - source) * 1e9)
     lower.set_ylabel("Iout - |Iin| (nA)")
     lower.set_xlabel("DC input (uA)")
@@ -187,7 +190,7 @@ def plot_sine(raw_path, png_path, corner, frequency, periods=PERIODS):
     axis.set_ylabel("current (uA)")
     axis.set_ylim(-1, 1.25e6 * AMPLITUDE)
     axis.legend(loc="upper right", ncol=2)
-    axis.set_title(f"{frequency_label(frequency)}, 20 uA sine, extracted core, {corner}")
+    axis.set_title(f"{frequency_label(frequency)}, 20 uA sine, extracted channel, {corner}")
     save(plt, figure, png_path)
 
 
@@ -209,7 +212,7 @@ def plot_noise(runs, png_path, corner):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (A/sqrt(Hz))")
     axis.legend(loc="upper right")
-    axis.set_title(f"Output noise current density, extracted core, {corner}")
+    axis.set_title(f"Output noise current density, extracted channel, {corner}")
     save(plt, figure, png_path)
 
 
@@ -253,7 +256,7 @@ def plot_loop_gain(loops, png_path, corner, current=LOOP_INPUT):
     upper.set_ylabel("|T| (dB)")
     upper.legend(loc="lower left")
     level = f"{current * 1e6:+g} uA" if current else "0 A"
-    upper.set_title(f"Loop gains at {level} input, extracted core, {corner}")
+    upper.set_title(f"Loop gains at {level} input, extracted channel, {corner}")
     lower.set_ylabel("phase of T (deg)")
     lower.set_xlabel("frequency (Hz)")
     save(plt, figure, png_path)
@@ -264,17 +267,31 @@ def plot_loop_gain(loops, png_path, corner, current=LOOP_INPUT):
 # ----------------------------------------------------------------------------
 
 def check_extracted(folder):
-    """Refuse a bench folder whose netlist holds the schematic core."""
+    """Refuse a bench folder whose netlist holds a leaf as its schematic.
+
+    An extracted leaf is flat, and Magic names its devices X0, X1 and on,
+    where every schematic device carries a name of its own.
+    """
     netlist = Path(folder) / "cells.spice"
     try:
         text = netlist.read_text()
-        children = measure.called_subcircuits(text, CORE)
+        for leaf in LEAVES:
+            children = measure.called_subcircuits(text, leaf)
+            if children:
+                raise PlotError(f"{netlist}: {leaf} is the schematic (it calls {', '.join(children)}), not extracted")
+            body, _ = measure.subcircuit_body(text, leaf)
+            named = [words[0] for words in (statement_words(statement) for statement in body)
+                     if words[0][0] == "x" and not EXTRACTED.fullmatch(words[0])]
+            if named:
+                raise PlotError(f"{netlist}: {leaf} holds the schematic device {named[0]}, so it is not extracted")
     except OSError as error:
         raise PlotError(f"{netlist}: cannot be read ({error.strerror})") from None
     except measure.MeasureError as error:
         raise PlotError(f"{netlist}: {error}") from None
-    if children:
-        raise PlotError(f"{netlist}: {CORE} is the schematic (it calls {', '.join(children)}), not the extracted core")
+
+
+def statement_words(statement):
+    return [word[3].lower() for word in probe.positional(statement)]
 
 
 def loop_inputs(bench=LOOPS_BENCH):

@@ -12,19 +12,30 @@ PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 PNG_LIMIT     = 100_000
 LOOP_INPUTS   = (-20e-6, 0.0, 20e-6)
 
-EXTRACTED_CORE = """\
+EXTRACTED_LEAVES = """\
+.subckt hoomax_bias VDD VSS IREF VBN VBNC VBP VBPC
+X0 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.75 l=5.4
+.ends
+.subckt hoomax_input VDD VSS INP INN A B VBN VBNC VBP VBPC
+X12 INP VBNC KP VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
+.ends
+"""
+
+EXTRACTED_CORE = EXTRACTED_LEAVES + """\
 .subckt hoomax_core VDD VSS A B IOUT VBN VBNC VBP VBPC
 X0 g VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2.7
 .ends
 """
 
-SCHEMATIC_CORE = """\
+SCHEMATIC_CORE = EXTRACTED_LEAVES + """\
 .subckt hoomax_minmax VDD VSS A B
 .ends
 .subckt hoomax_core VDD VSS A B IOUT VBN VBNC VBP VBPC
 xminmax VDD VSS A B hoomax_minmax
 .ends
 """
+
+SCHEMATIC_INPUT = EXTRACTED_CORE.replace("X12 INP VBNC KP", "XKCP INP VBNC KP")
 
 
 def test_locked_corners_are_read():
@@ -217,6 +228,18 @@ def test_schematic_core_is_refused(tmp_path):
         plot.check_extracted(tmp_path)
     (tmp_path / "cells.spice").write_text(EXTRACTED_CORE)
     plot.check_extracted(tmp_path)
+
+
+def test_schematic_input_is_refused(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_INPUT)
+    with pytest.raises(plot.PlotError, match="hoomax_input holds the schematic device xkcp"):
+        plot.check_extracted(tmp_path)
+
+
+def test_missing_leaf_is_refused(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CORE.replace("hoomax_bias", "other_bias"))
+    with pytest.raises(plot.PlotError, match="hoomax_bias"):
+        plot.check_extracted(tmp_path)
 
 
 def test_main_writes_every_datasheet_plot(tmp_path):
