@@ -64,7 +64,8 @@ XFOCN B    VBPC FYN  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1   ad=40   as=40
 * A fault current beyond Idc returns to the other input here, so the lighter
 * input stays below VDD and the heavier branch holds 2 Idc. Inside full scale
 * the pair sees the inputs' few mV, so its channels pass below 0.1 pA, and its
-* junctions leak about 0.65 nA into the substrate from each input at 125 C.
+* junctions leak under 1 nA into the substrate from each input at 125 C, the
+* same on both sides.
 XCLP  INP  INP  INN  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ 1.4 V at 70 uA at ss_cold, body effect included
 XCLN  INN  INN  INP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20   as=20   pd=81  ps=81   $ matched to XCLP
 .ends hoomax_input
