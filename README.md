@@ -31,96 +31,134 @@ In hoomax_core the lower Wilson pair shares the gate G. G is driven by an
 NMOS follower from a PMOS follower pair on A and B, so the node of the
 smaller branch sets both branch currents. A clamp pair compares A with B
 and drives each steering gate, so the node of the new larger branch hands
-its excess over after a rise of some 50 mV. The clamp's tail is set by a
-replica of one branch at balance, which holds about 10 nA in each steering
-device at zero input.
+its excess over after a rise of some 70 mV at tt. The clamp's tail is set
+by a replica of one branch at balance, which holds 10 to 23 nA in each
+steering device at zero input. The steering devices and their replica sit
+in wells on VBNH, two NMOS Vgs above VSS, so that none of their diodes can
+conduct when a branch runs dry beyond full scale. In hoomax_input a
+diode-connected nfet each way between INP and INN returns a fault current
+beyond Idc to the other input.
 
 ## Layout
 
-hoomax_core (the min-max selector and the output mirror) is drawn by
-layout/hoomax_core.py in the kit's 5 V devices. The lower Wilson units and
-every copy on G share one common-centroid array, the steering-mirror units
-and the output PMOS units have their own, the steering pair and the loop
-capacitors are symmetric, and every array ends in dummies tied to their
-rail inside guard rings. The core measures 390.1 µm by 76.4 µm, and the
-figure hoomax_core.area_um2 of the LVS run gives 29786 µm², reported only.
-hoomax_bias and hoomax_input are not drawn, and enter every run as
-schematics.
+Every leaf is drawn by a short klayout.db script in the kit's 5 V devices,
+and the three scripts share only the drawing of a device row, a guard ring
+and a strap (layout/primitives.py). In hoomax_core the lower Wilson units
+and every copy on G share one common-centroid array, the steering-mirror
+units and the output PMOS units have their own, and the steering pair and
+the loop capacitors are symmetric. In hoomax_input the six Idc-sink units
+form one common-centroid array, each fold pair its own, and the two
+regulated cascodes with their amplifiers, capacitors and the input clamp
+are mirror images about the block's axis. In hoomax_bias the NMOS unit
+sinks share one array and the PMOS units another. Every array ends in
+dummies tied to their rail inside guard rings. The areas below are the
+figures CELL.area_um2 of the LVS runs of 2026-12-25, reported only.
+
+| Cell | Script | Size | Area |
+|---|---|---|---|
+| hoomax_core | layout/hoomax_core.py | 411.7 µm by 78.8 µm | 32424 µm² |
+| hoomax_input | layout/hoomax_input.py | 259.9 µm by 65.3 µm | 16988 µm² |
+| hoomax_bias | layout/hoomax_bias.py | 130.3 µm by 32.6 µm | 4246.8 µm² |
 
 ![hoomax_core layout](doc/hoomax_core_layout.png)
 
+![hoomax_input layout](doc/hoomax_input_layout.png)
+
+![hoomax_bias layout](doc/hoomax_bias_layout.png)
+
 ## Results
 
-Every channel figure below comes from the transistors with the drawn
-hoomax_core extracted (capacitance only) and the schematics of hoomax_bias
-and hoomax_input, except the two model rows, which come from the channel
-model fitted by the model bench from block runs with the same netlists.
-All come from one
-`signoff run signoff/hoomax.toml` on 2026-12-25, whose table is written to
-build/signoff/hoomax/spec/table.md, except core_static, which comes from
-`signoff run signoff/hoomax_core.toml` on the same day. The tt column is the
-typical corner, and the worst column is the worst of the five locked corners
-(tt, ss_cold, ss_hot, ff_cold, ff_hot), with the corner named.
+Every channel figure below comes from the transistors with all three leaves
+drawn and extracted (capacitance only), except the two model rows, which
+come from the channel model fitted by the model bench from block runs with
+the same extracted netlists. All come from one `make signoff` (the four
+configurations of signoff/ run at once) on 2026-12-25, whose tables are
+written to build/signoff/NAME/spec/table.md. The tt column is the typical
+corner, and the worst column is the worst of the five locked corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot), with the corner named. The sign-off
+labels each row of the channel's configuration by the netlist it was given,
+and the last column names the leaves that were extracted.
 
-| Row | Limit | tt | Worst, corner | Status | Source |
+| Row | Limit | tt | Worst, corner | Status | Extracted |
 |---|---|---|---|---|---|
-| rectify_tt, 10 kHz half-cycle mean error | ≤ 400 nA | 58.3 nA | 58.3 nA, tt | met | extracted core |
-| rectify, same at every corner | ≤ 400 nA | 58.3 nA | 93.0 nA, ff_hot | met | extracted core |
-| static_error, DC -20 to +20 µA | ≤ 400 nA | 74.3 nA | 124.1 nA, ff_hot | met | extracted core |
-| static_error_stretch | ≤ 200 nA | 74.3 nA | 124.1 nA, ff_hot | met (stretch) | extracted core |
-| crossover_positive, crossover_negative | 0.9 to 1.1 | 1.0046 | 1.0054, ss_hot | met | extracted core |
-| sine_mean_10k | 12.33 to 13.13 µA | 12.791 µA | 12.825 µA, ff_hot | met | extracted core |
-| sine_ratio_1m | 0.97 to 1.03 | 0.993 | 0.989, ss_hot | met | extracted core |
-| zero_offset, mean + 3σ of 30 samples | ≤ 1.2 µA | 0.973 µA | tt only | met | extracted core |
-| dynamic_range (.noise estimate) | ≥ 60 dB | 70.9 dB | 70.5 dB, ff_hot | met | extracted core |
-| dynamic_range_stretch | ≥ 70 dB | 70.9 dB | 70.5 dB, ff_hot | met (stretch) | extracted core |
-| pm_regulated_cascode | ≥ 55° | 85.6° | 85.6°, ff_cold | met | extracted core |
-| pm_wilson | ≥ 45° | 57.2° | 53.3°, ff_cold | met | extracted core |
-| startup, 50 µs after a 10 µs ramp | ≤ 400 nA | 54.4 nA | 83.8 nA, ff_hot | met | extracted core |
-| supply_current | ≤ 600 µA | 467 µA | tt only | met | extracted core |
-| model_agreement, model against transistors, 10 kHz mean | ≤ 100 nA | 0.25 nA | tt only | met | model and extracted core |
-| model_static_error (project row), model's sweep in 10 nA steps | ≤ 400 nA | 73.2 nA | 122.4 nA, ff_hot | met | model |
-| core_area, bounding box | reported | 29786 µm² | | reported only | drawn core, LVS run |
-| core_static, hoomax_core alone | ≤ 400 nA | 65.3 nA | 106.8 nA, ff_hot | met | extracted core |
-| headroom (project row) | ≥ 0.2 V | 0.445 V | 0.206 V, ff_hot | met | extracted core |
-| pm_wilson_sweep (project row) | ≥ 45° | 57.2° | 53.4°, ff_cold | met | extracted core |
-| ringing (project row) | ≤ 400 nA | 39.9 nA | 48.2 nA, ff_hot | met | extracted core |
-| pm_clamp (project row) | ≥ 45° | 66.3° | 65.7°, ss_hot | met | extracted core |
-| overload_recovery (project row) | ≤ 5 µs | 0.028 µs | 0.071 µs, ss_hot | met | extracted core |
+| rectify_tt, 10 kHz half-cycle mean error | ≤ 400 nA | 5.7 nA | 5.7 nA, tt | met | bias, input, core |
+| rectify, same at every corner | ≤ 400 nA | 5.7 nA | 16.6 nA, ss_hot | met | bias, input, core |
+| static_error, DC -20 to +20 µA | ≤ 400 nA | 12.8 nA | 33.1 nA, ss_hot | met | bias, input, core |
+| static_error_stretch | ≤ 200 nA | 12.8 nA | 33.1 nA, ss_hot | met (stretch) | bias, input, core |
+| crossover_positive, crossover_negative | 0.9 to 1.1 | 1.0017 | 1.0038, ss_hot | met | bias, input, core |
+| sine_mean_10k | 12.33 to 13.13 µA | 12.727 µA | 12.716 µA, ss_hot | met | bias, input, core |
+| sine_ratio_1m | 0.97 to 1.03 | 0.994 | 0.988, ss_cold | met | bias, input, core |
+| zero_offset, mean + 3σ of 30 samples | ≤ 1.2 µA | 0.862 µA | tt only | met | bias, input, core |
+| dynamic_range (.noise estimate) | ≥ 60 dB | 70.9 dB | 70.5 dB, ff_hot | met | bias, input, core |
+| dynamic_range_stretch | ≥ 70 dB | 70.9 dB | 70.5 dB, ff_hot | met (stretch) | bias, input, core |
+| pm_regulated_cascode | ≥ 55° | 85.3° | 85.3°, tt | met | bias, input, core |
+| pm_wilson | ≥ 45° | 53.5° | 48.8°, ff_cold | met | bias, input, core |
+| startup, 50 µs after a 10 µs ramp | ≤ 400 nA | 11.5 nA | 17.1 nA, ff_cold | met | bias, input, core |
+| supply_current | ≤ 600 µA | 462 µA | tt only | met | bias, input, core |
+| model_agreement, model against transistors, 10 kHz mean | ≤ 100 nA | 1.05 nA | tt only | met | model; bias, input, core |
+| core_area, bounding box | reported | 32424 µm² | | reported only | core, LVS run |
+| core_static, hoomax_core alone | ≤ 400 nA | 16.8 nA | 30.7 nA, ss_hot | met | core |
+| input_static, hoomax_input alone | ≤ 400 nA | 6.1 nA | 13.1 nA, ff_cold | met | input |
+| bias_supply, hoomax_bias alone | ≤ 600 µA | 41.6 µA | tt only | met | bias |
+| headroom (project row) | ≥ 0.2 V | 0.438 V | 0.216 V, ss_cold | met | bias, input, core |
+| pm_wilson_sweep (project row) | ≥ 45° | 53.6° | 48.8°, ff_cold | met | bias, input, core |
+| ringing (project row) | ≤ 400 nA | 20.3 nA | 23.1 nA, ff_cold | met | bias, input, core |
+| pm_clamp (project row) | ≥ 45° | 77.5° | 73.5°, ss_hot | met | bias, input, core |
+| pm_replica (project row) | ≥ 45° | 69.9° | 66.1°, ff_hot | met | bias, input, core |
+| overload_recovery (project row) | ≤ 5 µs | 0.037 µs | 0.055 µs, ff_hot | met | bias, input, core |
+| model_static_error (project row), model's sweep in 10 nA steps | ≤ 400 nA | 11.9 nA | 33.0 nA, ss_hot | met | model; bias, input, core |
+| supply_rejection (project row), 100 Hz to 100 kHz | ≤ 100 nA/V | 38.0 nA/V | 54.1 nA/V, ss_cold | met | bias, input, core |
+| supply_coupling (project row), 100 kHz to 10 MHz | ≤ 100 fF | 61.0 fF | 86.1 fF, ss_cold | met | bias, input, core |
+| supply_ripple (project row), 200 mV at 100 kHz | ≤ 40 nA | 5.3 nA | 5.9 nA, ss_cold | met | bias, input, core |
+| fault_input_margin (project row), ±100 µA for 50 µs | ≥ 0 V | 0.484 V | 0.449 V, ss_cold | met | bias, input, core |
+| fault_gate_v (project row) | ≤ 5.0 V | 2.66 V | 3.24 V, ff_hot | met | bias, input, core |
+| fault_recovery (project row) | ≤ 5 µs | 0.458 µs | 0.505 µs, ss_cold | met | bias, input, core |
+| junction_forward_v (project row), fault | ≤ 0.3 V | 0 V | 0 V, every corner | met | bias, input, core |
+| junction_forward_overload (project row), ±30 µA | ≤ 0.3 V | 0 V | 0 V, every corner | met | bias, input, core |
 
-The offset bench also prints the mean and the sigma of the signed zero-input
-current over its 30 samples, 0.230 µA and 0.248 µA at tt. The rows that
-the specification gives on the schematic (zero_offset, dynamic_range and the
-phase margins) were also run with the schematic core outside CI on
-2026-12-25: 1.009 µA, 70.48 dB worst (ff_hot), 85.6° and 52.4° worst
-(ff_cold), all met (datasheet section 5.1). The model bench
-prints its fitted parameters and its residuals, and the model's 10 kHz mean
-is 12.7910 µA at tt against 12.7907 µA from the transistors. `make
+The supply rows hold DC inputs of -20, -10, 0, +10 and +20 µA. The worst
+point of the rejection lies at 100 kHz and -20 µA at every corner, and that
+of the coupling there too except at tt and ff_hot, where it lies at 5.0 and
+3.5 MHz and +20 µA. The junction rows read 0 V because a
+junction with its body on its own source counts and never reverses. The
+fault and overload benches also print the largest bias across two nets,
+which stays reversed at every corner (-0.006 V at most, ff_hot). The offset
+bench prints the mean and the sigma of the signed zero-input current over
+its 30 samples, 0.211 µA and 0.217 µA at tt. The rows that the
+specification gives on the schematic (zero_offset, dynamic_range and the
+phase margins) were also run with the schematics of all three leaves,
+outside CI on 2026-12-25: 0.903 µA, 70.48 dB worst (ff_hot), 85.3° and
+48.2° worst (ff_cold), all met (datasheet section 5.1). The model's 10 kHz
+mean is 12.7278 µA at tt against 12.7267 µA from the transistors. `make
 linearity` sweeps the model at every corner and recorded a worst static
-error of 122.4 nA at ff_hot on 2026-12-25 (doc/linearity.txt). The crossings
-of the ranges (ss_cold at 3.6 V, ff_hot at 3.0 V and the passives against
-the transistors) are run outside CI by `make crossings` and recorded in
-doc/design_notes.rst, section 6. Every row of their four benches is met
-there.
+error of 33.0 nA at ss_hot on 2026-12-25 (doc/linearity.txt). The
+crossings of the ranges (ss_cold at 3.6 V, ff_hot at 3.0 V and the passives
+against the transistors) are run outside CI by `make crossings`; every row
+of their four benches is met there (doc/design_notes.rst, section 6).
 
-The channel run ended SIGNOFF PASS, with both circuit faults caught at every
-corner, and the run of signoff/hoomax_core.toml ended SIGNOFF PASS, with
-zero DRC errors, a matching LVS and the layout fault caught. signoff/pending
-holds no open item. The datasheet, doc/datasheet.rst, gives every figure
-with its minimum, typical and maximum over the corners, the model's
-parameters and its agreement with the transistors, and the main curves,
-which `make plots` draws from tt runs with the extracted core.
+The four configurations ended SIGNOFF PASS. The two circuit faults were
+caught at every corner by the channel's configuration, and the three
+layout faults by LVS in the configurations of the drawn leaves, each of
+which found zero DRC errors and a matching LVS. signoff/pending holds the
+parts not built yet (power-down, the second channel, the drawn tops and
+the views) and the cases outside the locked corners that a review found.
+The datasheet, doc/datasheet.rst, gives every figure with its minimum,
+typical and maximum over the corners, the model's parameters and its
+agreement with the transistors, and the main curves, which `make plots`
+draws from tt runs of the extracted channel.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design
 machines with ngspice 45, Magic, Netgen and the sky130A kit under $PDK_ROOT.
 It judges the benches against the locked specification rows in
-signoff/hoomax.limits.toml (the channel) and signoff/hoomax_core.limits.toml
-(the drawn core alone, with its DRC, LVS and extraction). Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which also holds the
-rows, cells and faults of the specification that are not built yet.
+signoff/hoomax.limits.toml (the channel) and in the limits of each drawn
+leaf, signoff/hoomax_core.limits.toml, signoff/hoomax_input.limits.toml and
+signoff/hoomax_bias.limits.toml (each leaf alone, with its DRC, LVS and
+extraction). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which also holds the rows, cells and faults that are not
+built yet.
 
 ## Use
 
@@ -130,8 +168,8 @@ below uses it.
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the core, runs the whole channel in transient at tt (CORNER=name for another corner), prints the rectify and sine figures and writes build/rectify_tt.png |
-| `make test` | what CI runs: the pytest suite, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make sim` | draws the leaves, runs the whole channel in transient at tt (CORNER=name for another corner), prints the rectify and sine figures and writes build/rectify_tt.png |
+| `make test` | what CI runs: the pytest suite, then `signoff run` whole on every configuration in signoff/, all at once, then prints signoff/pending |
 
 A corner name that the locked file does not define (for example
 `make sim CORNER=nokit`) stops with an error that lists the corners.
@@ -140,8 +178,8 @@ other targets are listed in the next table.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws hoomax_core with layout/hoomax_core.py into build/gds/hoomax_core.gds, using the pip klayout package of build/venv |
-| `make layout-plot` | redraws doc/hoomax_core_layout.png from that GDS |
+| `make layout` | draws hoomax_core, hoomax_bias and hoomax_input into build/gds/, using the pip klayout package of build/venv |
+| `make layout-plot` | redraws the three layout plots of doc/ from that GDS |
 | `make plots` | redraws every plot of doc/: rectify_tt.png from the tt run of `make sim`, the transfer, sine, noise and loop-gain plots from tt runs of their benches in build/plots, then runs `make linearity` and `make layout-plot` |
 | `make linearity` | runs the model bench at the five corners and sweeps the model from -20 to +20 µA in 10 nA steps, writing doc/linearity.png and the record doc/linearity.txt |
 | `make crossings` | runs the static, headroom, loops and startup benches at the crossings of the ranges, outside CI, and collects build/crossings/values.csv |
@@ -164,9 +202,9 @@ The ports of the top-level subcircuit hoomax are listed in the next table.
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, and the top level hoomax.spice |
-| benches/ | one ngspice deck per bench, with Python post scripts, and the headroom, loops and model command benches |
-| hoomax/ | measurement code and the channel model: raw-file reader, half-cycle means, Tian loop gain, probe insertion, model and its fits, linearity sweep, plots |
-| layout/ | klayout.db script of the drawn hoomax_core |
+| benches/ | one ngspice deck per bench, with Python post scripts, and the static, headroom, loops, fault, overload and model command benches |
+| hoomax/ | measurement code and the channel model: raw-file reader, netlist walk, half-cycle means, device stress, Tian loop gain, probe insertion, model and its fits, linearity sweep, plots |
+| layout/ | the shared row, ring and strap drawing, and one klayout.db script per drawn leaf |
 | tests/ | pytest suite, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configurations of the channel and of the drawn core, copies of the locked limits, open items, the crossed-passives generator |
+| signoff/ | sign-off configurations of the channel and of each drawn leaf, copies of the locked limits, open items, the crossed-passives generator |
 | doc/ | datasheet, design review, design notes, plots and the linearity record |
