@@ -20,8 +20,12 @@ scale. The core is a simultaneous min-max selector on a modified-Wilson
 mirror. Both Wilson branches sink min(I1, I2), and two steering transistors
 pass the excess of the larger branch to a diode, so the max branch carries
 min + |I1 - I2|. A clamp pair compares A with B and drives each steering
-gate, so the node that takes over moves by only some 50 mV at a crossing.
-The cascoded output mirror sources Iout = (max - min)/2 into the load.
+gate, so the node that takes over moves by only some 70 mV at a crossing
+at tt. The cascoded output mirror sources Iout = (max - min)/2 into the
+load. The steering devices sit in wells on VBNH, two NMOS Vgs above VSS,
+so none of their diodes conducts when a branch runs dry beyond full scale,
+and a diode-connected nfet each way between INP and INN returns a fault
+current beyond Idc to the other input.
 
 2. Block diagram
 ================
@@ -53,11 +57,11 @@ The cells are listed in the next table.
      - Contents
    * - hoomax_bias
      - ip/hoomax_bias.spice
-     - cascode bias-distribution mirror tree fed from IREF
+     - cascode bias-distribution mirror tree fed from IREF, drawn
    * - hoomax_input
      - ip/hoomax_input.spice
-     - both regulated-cascode inputs, their Idc sinks and the PMOS fold
-       mirror
+     - both regulated-cascode inputs, their Idc sinks, the PMOS fold
+       mirror and the input clamp, drawn
    * - hoomax_core
      - ip/hoomax_core.spice
      - min-max selector (ip/hoomax_minmax.spice) and cascoded subtracting
@@ -165,24 +169,22 @@ capacitors follow the transistors.
 5.1 Sources of the figures
 --------------------------
 
-Every figure in section 5 comes from the transistors, with hoomax_core drawn
-and extracted (capacitance only) and hoomax_bias and hoomax_input as
-schematics with estimated wire loads. They were made by one run of
-``signoff run signoff/hoomax.toml -j 6`` on 2026-12-25, which ended
-SIGNOFF PASS. The typical column is the tt corner, and the minimum and
-maximum columns are taken over the five corners of section 4. The sign-off
-command labels every row of this configuration "on the schematic", because
-the configuration judges the leaf cells as listed. The netlist that each
-bench simulated holds the extracted hoomax_core, as the run's cells.spice
-files show.
+Every figure in section 5 comes from the transistors, with all three leaves
+drawn and extracted (capacitance only). They were made by one ``make
+signoff`` on 2026-12-25, which runs ``signoff run`` on the four
+configurations of signoff/ at once, and every configuration ended SIGNOFF
+PASS. The typical column is the tt corner, and the minimum and maximum
+columns are taken over the five corners of section 4. Figures that a bench
+prints beside its row (the crossing charge, the noise in nA rms, the clamp
+leakage, the input peaks) come from the same runs.
 
 The specification gives the zero-input offset, the dynamic range and the
-phase margins on the schematic. The sign-off judges them with the extracted
-core, as it does every row, and the schematic figures are given in the next
-table. They come from ``signoff sim signoff/hoomax.toml offset --corner tt
---schematic --samples 30`` and ``signoff sim signoff/hoomax.toml noise loops
---schematic`` at each corner, run outside CI on 2026-12-25, with the
-schematic of hoomax_core and its estimated wire loads.
+phase margins on the schematic. The sign-off judges them on the extracted
+leaves, as it does every row, and the schematic figures are given in the
+next table. They come from ``signoff sim signoff/hoomax.toml offset
+--corner tt --schematic --samples 30`` and ``signoff sim signoff/hoomax.toml
+noise loops --schematic`` at each corner, run outside CI on 2026-12-25, with
+the schematics of all three leaves.
 
 .. list-table::
    :header-rows: 1
@@ -195,28 +197,28 @@ schematic of hoomax_core and its estimated wire loads.
      - Limit
    * - zero-input output, mean + 3σ of 30 samples, µA
      -
-     - 1.009
+     - 0.903
      -
      - ≤ 1.2
    * - zero-input output, mean and σ of the samples, µA
      -
-     - 0.251, 0.253
+     - 0.192, 0.237
      -
      - reported
    * - dynamic range, dB
      - 70.48
      - 70.90
-     - 71.23
+     - 71.22
      - ≥ 60
    * - phase margin, regulated-cascode loops, degrees
-     - 85.6
-     - 85.6
-     - 85.8
+     - 85.3
+     - 85.3
+     - 85.5
      - ≥ 55
    * - phase margin, modified-Wilson loop, degrees
-     - 52.4
-     - 56.6
-     - 61.5
+     - 48.2
+     - 53.4
+     - 59.2
      - ≥ 45
 
 5.2 Transfer accuracy
@@ -237,47 +239,57 @@ devices, untrimmed.
      - Limit
      - Bench
    * - static error, nA
-     - 27.6
-     - 74.3
-     - 124.1
+     - 10.2
+     - 12.8
+     - 33.1
      - ≤ 400 (stretch ≤ 200)
      - static
    * - crossover gain ratio, 0.2 to 0.4 µA over 10 to 20 µA, each side
-     - 1.0034
-     - 1.0046
-     - 1.0054
+     - 0.9991
+     - 1.0017
+     - 1.0038
      - 0.9 to 1.1
      - crossover
    * - 10 kHz full-scale sine, output mean, µA
-     - 12.757
-     - 12.791
-     - 12.825
+     - 12.716
+     - 12.727
+     - 12.737
      - 12.332 to 13.132
      - sine
    * - 10 kHz sine, worse half-cycle mean error, nA
-     - 24.5
-     - 58.3
-     - 93.0
+     - 0.3
+     - 5.7
+     - 16.6
      - ≤ 400
      - rectify
    * - 1 MHz sine mean over 10 kHz mean
-     - 0.989
-     - 0.993
-     - 0.996
+     - 0.988
+     - 0.994
+     - 0.995
      - 0.97 to 1.03
      - sine
+   * - hand-over swing at A or B, mV
+     - 65.6
+     - 65.6
+     - 119.0
+     -
+     - sine
    * - charge per crossing at A or B, pC
-     - 0.037
-     - 0.050
-     - 0.073
+     - 0.052
+     - 0.055
+     - 0.108
      - plan ≤ 0.08
      - sine
    * - error after a ±2 µA, 1 kHz triangle through zero, nA
-     - 33.6
-     - 39.9
-     - 48.2
+     - 19.4
+     - 20.3
+     - 23.1
      - ≤ 400
      - ringing
+
+The crossing charge exceeds the plan's line of 0.08 pC at ss_cold, where
+the clamp tail is lowest (2.4 µA) since the steering wells sit on VBNH
+(design notes section 10). The 1 MHz row is met there with 0.988.
 
 5.3 Offset and noise
 --------------------
@@ -300,13 +312,13 @@ the worse.
      - Bench
    * - zero-input output, mean + 3σ, µA
      -
-     - 0.973
+     - 0.862
      -
      - ≤ 1.2
      - offset
    * - zero-input output, mean and σ of the samples, µA
      -
-     - 0.230, 0.248
+     - 0.211, 0.217
      -
      - reported
      - offset
@@ -317,9 +329,9 @@ the worse.
      -
      - noise
    * - output noise at zero input, 10 Hz to 1 MHz, nA rms
-     - 2.11
+     - 2.12
      - 2.21
-     - 2.32
+     - 2.33
      -
      - noise
    * - dynamic range, dB
@@ -329,8 +341,8 @@ the worse.
      - ≥ 60 (stretch ≥ 70)
      - noise
 
-5.4 Stability, start-up, overload and supply
---------------------------------------------
+5.4 Stability, start-up, overload and supply current
+----------------------------------------------------
 
 Loop margins, start-up, overload recovery, headroom and supply current are
 given in the next table. Loop gains are measured by Tian's probe with the
@@ -347,53 +359,167 @@ bench source impedance, at DC inputs of -20, 0 and +20 µA unless stated.
      - Limit
      - Bench
    * - phase margin, regulated-cascode loops, degrees
-     - 85.6
-     - 85.6
-     - 85.8
+     - 85.3
+     - 85.3
+     - 85.4
      - ≥ 55
      - loops
    * - phase margin, modified-Wilson loop, degrees
-     - 53.3
-     - 57.2
-     - 61.8
+     - 48.8
+     - 53.5
+     - 59.1
      - ≥ 45
      - loops
    * - Wilson margin at ±10 nA to ±3 µA, degrees
-     - 53.4
-     - 57.2
-     - 61.9
+     - 48.8
+     - 53.6
+     - 59.1
      - ≥ 45 (project)
      - loops
    * - steering clamp margin, degrees
-     - 65.7
-     - 66.3
-     - 70.5
+     - 73.5
+     - 77.5
+     - 127.5
+     - ≥ 45 (project)
+     - loops
+   * - replica loop margin, broken at D, degrees
+     - 66.1
+     - 69.9
+     - 78.4
      - ≥ 45 (project)
      - loops
    * - error 50 µs after a 10 µs supply ramp, nA
-     - 27.6
-     - 54.4
-     - 83.8
+     - 10.1
+     - 11.5
+     - 17.1
      - ≤ 400
      - startup
    * - recovery after ±30 µA overload, µs
-     - 0.025
-     - 0.028
-     - 0.071
+     - 0.030
+     - 0.037
+     - 0.055
      - ≤ 5 (project)
      - overload
    * - least Vds - Vdsat of cascodes and current sources, V
-     - 0.206
-     - 0.445
-     - 0.552
+     - 0.216
+     - 0.438
+     - 0.548
      - ≥ 0.2 (project)
      - headroom
    * - supply current at 3.3 V and 27 °C, load excluded, µA
      -
-     - 467
+     - 462
      -
      - ≤ 600
      - supply
+
+5.5 Supply rejection
+--------------------
+
+The supply rejection is given in the next table. The rejection and the
+coupling come from an AC run with VDD as the source at DC inputs of -20,
+-10, 0, +10 and +20 µA, the coupling being the rejection over 2πf, an
+equivalent capacitance from VDD into IOUT. The ripple is 200 mV peak to
+peak at 100 kHz on VDD, centred so that the supply stays within 3.0 to
+3.6 V, at +10 µA. The worst rejection lies at 100 kHz and -20 µA at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 16 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench
+   * - \|ΔIout/ΔVDD\|, 100 Hz to 100 kHz, nA/V
+     - 35.1
+     - 38.0
+     - 54.1
+     - ≤ 100 (project)
+     - rejection
+   * - \|ΔIout/ΔVDD\|/2πf, 100 kHz to 10 MHz, fF
+     - 58.9
+     - 61.0
+     - 86.1
+     - ≤ 100 (project)
+     - rejection
+   * - output ripple for 200 mV at 100 kHz, nA peak to peak
+     - 5.2
+     - 5.3
+     - 5.9
+     - ≤ 40 (project)
+     - ripple
+
+5.6 Fault current and overload
+------------------------------
+
+A shorted motor phase is modelled as ±100 µA through the current
+transformer for 50 µs, each followed by ±10 µA. The figures are given in
+the next table. The junction figure is the largest forward bias of any
+junction of a device other than the input clamp, in the fault and in the
+±30 µA overload. It reads 0 V, because a junction with its body on its own
+source is counted and never reverses. The largest bias across two nets
+stays reversed at every corner, at -6 mV at most (ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 16 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench
+   * - peak of the lighter input during the fault, V
+     - 2.11
+     - 2.33
+     - 2.49
+     - below VDD
+     - fault
+   * - least margin of INP and INN to VSS - 0.3 V and to VDD, V
+     - 0.449
+     - 0.484
+     - 0.530
+     - ≥ 0 (project)
+     - fault
+   * - largest \|Vgs\| or \|Vgd\| of any device, V
+     - 2.51
+     - 2.66
+     - 3.24
+     - ≤ 5.0 (project)
+     - fault
+   * - recovery to within 400 nA after the fault, µs
+     - 0.406
+     - 0.458
+     - 0.505
+     - ≤ 5 (project)
+     - fault
+   * - largest forward junction bias, fault and overload, V
+     - 0
+     - 0
+     - 0
+     - ≤ 0.3 (project)
+     - fault, overload
+   * - clamp leakage into the substrate from one input, pA
+     - 4.3
+     - 4.3
+     - 299
+     -
+     - static
+
+The clamp's channels pass at most 0.08 pA between the inputs inside full
+scale (ff_hot), and its junctions leak 299 pA into the substrate from each
+input at 125 °C, the same on both sides, so the leakage is common to both
+branches. With the clamp taken out of the schematic and the drawing, the
+static, rectify, start-up, ringing and model rows moved by at most 0.62 nA
+and the 10 kHz mean by 0.01 nA. The 1 MHz mean rose by 5.6 to 13.3 nA with
+the clamp (its ratio by 0.0004 to 0.0010), the effect of its capacitance at
+the inputs, not of its leakage (runs of ``signoff sim signoff/hoomax.toml``
+with and without the clamp, 2026-12-25).
 
 6. Model
 ========
@@ -404,7 +530,7 @@ bench source impedance, at DC inputs of -20, 0 and +20 µA unless stated.
 The channel model, hoomax/model.py, is the input block's model followed by
 the core's model and the load. Its parameters are fitted by the model bench
 (benches/model.py) from simulations of each block alone at the same corner,
-with the drawn core extracted. The input block's model is
+with every leaf extracted. The input block's model is
 
     I1 = I1dc - a1·x,    I2 = I2dc + a2·x,    d = (I2 - I1)/2
 
@@ -429,7 +555,7 @@ channel's is g²·S_input + S_core.
 --------------
 
 The fitted parameters are listed in the next table, at tt and as the range
-over the five corners, from the model bench of the sign-off run of
+over the five corners, from the model bench of the ``make signoff`` run of
 2026-12-25.
 
 .. list-table::
@@ -442,59 +568,59 @@ over the five corners, from the model bench of the sign-off run of
      - Range over corners
    * - standing branch currents
      - I1dc, I2dc
-     - 31.47 µA
-     - 31.15 to 31.88 µA
+     - 31.55 µA
+     - 31.17 to 32.01 µA
    * - input gains
      - a1, a2
-     - 1.00043
-     - 1.00004 to 1.00083
+     - 1.00030
+     - 0.99996 to 1.00063
    * - input block pole
      - fp,input
-     - 33.4 MHz
-     - 25.5 to 42.7 MHz
+     - 32.0 MHz
+     - 24.3 to 41.0 MHz
    * - input block output conductance and capacitance at A
-     - 
-     - 12.9 nS, 110 fF
-     - 12.2 to 16.0 nS, 107 to 115 fF
+     -
+     - 11.5 nS, 39.1 fF
+     - 10.9 to 14.5 nS, 37.8 to 41.0 fF
    * - core half-wave gains
      - g+, g-
-     - 1.00197
-     - 1.00063 to 1.00340
+     - 0.99865
+     - 0.99734 to 0.99965
    * - core zero-input output
      - Izero
-     - 31.1 nA
-     - 27.6 to 38.5 nA
+     - 11.4 nA
+     - 9.7 to 17.1 nA
    * - crossover depth and width
      - Ix, wx
-     - 16.5 nA, 2.25 µA
-     - 12.8 to 21.2 nA, 2.00 to 2.77 µA
+     - 16.7 nA, 5.13 µA
+     - 6.6 to 37.7 nA, 3.60 to 7.16 µA
    * - hand-over width
      - w
-     - 13.6 nA
-     - 13.6 to 16.9 nA
+     - 13.1 nA
+     - 12.6 to 18.8 nA
    * - output conductance
      - go0, go1, go2
-     - 24.1 nS, -1.63 nS/µA, 0.077 nS/µA²
-     - go0 23.8 to 27.6 nS
+     - 23.3 nS, -1.68 nS/µA, 0.061 nS/µA²
+     - go0 23.1 to 26.0 nS
    * - core pole, at +10 µA
      - fp,core
-     - 8.28 MHz
-     - 6.66 to 9.82 MHz
+     - 7.42 MHz
+     - 6.60 to 8.33 MHz
    * - channel gains
      - a·g+, a·g-
-     - 1.00241
-     - 1.00071 to 1.00424
+     - 0.99896
+     - 0.99730 to 1.00027
    * - channel pole
      - fp
-     - 6.64 MHz
-     - 5.28 to 7.98 MHz
+     - 6.03 MHz
+     - 5.19 to 6.93 MHz
    * - channel output noise at +10 µA, white level and flicker corner
      - Sw, fc
      - 3.91 pA/√Hz, 13.2 kHz
-     - 3.71 to 4.16 pA/√Hz, 10.7 to 16.0 kHz
+     - 3.71 to 4.16 pA/√Hz, 10.7 to 16.1 kHz
 
 The bench also prints the fit residuals. The largest over the five corners
-are 6.2 nA for the input lines, 0.74 nA for the core's transfer, 1.7 nA for
+are 3.6 nA for the input lines, 0.66 nA for the core's transfer, 1.7 nA for
 the output-conductance lines, 0.03 of the DC gain for the pole fits and
 1.6 dB for the noise spectra.
 
@@ -503,8 +629,9 @@ the output-conductance lines, 0.03 of the DC gain for the pole fits and
 
 The model is compared with the transistors in the next table. The model
 figures come from the model bench and the transistor figures from the
-benches named in section 5, all in the sign-off run of 2026-12-25. The model
-bench runs its own transistor-level 10 kHz sine for the agreement row.
+benches named in section 5, all in the ``make signoff`` run of 2026-12-25.
+The model bench runs its own transistor-level 10 kHz sine for the
+agreement row.
 
 .. list-table::
    :header-rows: 1
@@ -518,44 +645,44 @@ bench runs its own transistor-level 10 kHz sine for the agreement row.
      - Static error, transistors, nA
      - Dynamic range, model, dB
    * - tt
-     - 12.7910
-     - 12.7907
-     - 0.25
-     - 73.2
-     - 74.3
+     - 12.7278
+     - 12.7267
+     - 1.05
+     - 11.9
+     - 12.8
      - 70.5
    * - ss_cold
-     - 12.7573
-     - 12.7569
-     - 0.45
-     - 27.6
-     - 27.6
+     - 12.7209
+     - 12.7180
+     - 2.89
+     - 20.7
+     - 24.1
      - 70.9
    * - ss_hot
-     - 12.7743
-     - 12.7744
-     - 0.11
-     - 46.9
-     - 48.6
+     - 12.7162
+     - 12.7158
+     - 0.41
+     - 33.0
+     - 33.1
      - 70.2
    * - ff_cold
-     - 12.8106
-     - 12.8103
-     - 0.30
-     - 102.2
-     - 103.8
+     - 12.7385
+     - 12.7368
+     - 1.67
+     - 17.1
+     - 17.1
      - 70.7
    * - ff_hot
-     - 12.8256
-     - 12.8254
-     - 0.29
-     - 122.4
-     - 124.1
+     - 12.7331
+     - 12.7327
+     - 0.46
+     - 10.1
+     - 10.2
      - 70.1
 
-The locked row model_agreement (at most 100 nA at tt) is met with 0.25 nA.
+The locked row model_agreement (at most 100 nA at tt) is met with 1.05 nA.
 The model's static error uses 10 nA steps, the transistors' 0.5 µA steps.
-The model's 1 MHz ratio is 0.989 at tt against the transistors' 0.993,
+The model's 1 MHz ratio is 0.987 at tt against the transistors' 0.994,
 since it holds the small-signal pole and no large-signal hand-over, so the
 1 MHz figure of section 5 is taken from the transistors only.
 
@@ -563,18 +690,18 @@ since it holds the small-signal pole and no large-signal hand-over, so the
 -------------
 
 ``make linearity`` runs the model bench at each corner and sweeps the model
-from -20 to +20 µA in 10 nA steps. Its run of 2026-12-25 03:17 UTC, recorded
-in doc/linearity.txt, gives a worst static error of 122.4 nA at ff_hot and
-73.2 nA at tt. The project row model_static_error holds the same figure to
-400 nA at every corner in the sign-off run (27.6 to 122.4 nA), so that a
-circuit slip that moves a model parameter is caught.
+from -20 to +20 µA in 10 nA steps. Its run of 2026-12-25 09:05 UTC,
+recorded in doc/linearity.txt, gives a worst static error of 33.0 nA at
+ss_hot and 11.9 nA at tt. The project row model_static_error holds the same
+figure to 400 nA at every corner in the sign-off run (10.1 to 33.0 nA), so
+that a circuit slip that moves a model parameter is caught.
 
 7. Typical performance curves
 =============================
 
 Every plot is made by ``make plots`` (hoomax/plot.py and
-hoomax/linearity.py) from tt runs of the benches with the extracted core, on
-2026-12-25.
+hoomax/linearity.py) from tt runs of the benches with all three leaves
+extracted, on 2026-12-25.
 
 .. figure:: transfer.png
 
@@ -605,28 +732,70 @@ hoomax/linearity.py) from tt runs of the benches with the extracted core, on
 8. Layout
 =========
 
-hoomax_core is drawn by layout/hoomax_core.py. The lower Wilson units and
-every copy of G share one common-centroid array, the steering-mirror units
-and the output PMOS units have their own, and the steering pair and the loop
-capacitors are placed symmetrically. Every array ends in dummies tied to
-their rail inside guard rings. The core measures 390.1 µm by 76.4 µm, and
-its bounding box is 29786 µm², reported only. The run of
-``signoff run signoff/hoomax_core.toml`` on 2026-12-25 found zero DRC errors
-and a matching LVS, and its row core_static, hoomax_core alone with the
-extracted netlist, gave 65.3 nA at tt and 106.8 nA at ff_hot against
-400 nA. hoomax_bias and hoomax_input are not drawn.
+Every leaf is drawn by a short klayout.db script, and the three scripts
+share only the drawing of a device row, a guard ring and a strap
+(layout/primitives.py). In hoomax_core the lower Wilson units and every copy
+of G share one common-centroid array, the steering-mirror units and the
+output PMOS units have their own, and the steering pair and the loop
+capacitors are placed symmetrically. In hoomax_input the six Idc-sink units
+form one common-centroid array, each fold pair (diode and output units) its
+own, and the two regulated cascodes with their amplifiers, loads,
+compensation capacitors and the clamp are mirror images about the block's
+axis. In hoomax_bias the NMOS unit sinks share one array and the PMOS units
+another. Every array ends in dummies tied to their rail inside guard rings,
+and every port is labelled on metal in the top cell.
+
+The drawn leaves are listed in the next table. Each area is the figure
+CELL.area_um2 of the LVS run in the ``make signoff`` of 2026-12-25, reported
+only, and each row on the leaf alone comes from the same run with the
+extracted netlist. Every configuration found zero DRC errors and a
+matching LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 24 24
+
+   * - Cell
+     - Size
+     - Area
+     - Row on the leaf alone
+     - Figure, tt and worst
+   * - hoomax_core
+     - 411.7 µm by 78.8 µm
+     - 32424 µm²
+     - core_static, ≤ 400 nA
+     - 16.8 nA, 30.7 nA at ss_hot
+   * - hoomax_input
+     - 259.9 µm by 65.3 µm
+     - 16988 µm²
+     - input_static, ≤ 400 nA
+     - 6.1 nA, 13.1 nA at ff_cold
+   * - hoomax_bias
+     - 130.3 µm by 32.6 µm
+     - 4246.8 µm²
+     - bias_supply, ≤ 600 µA
+     - 41.6 µA at tt
 
 .. figure:: hoomax_core_layout.png
 
    Drawn hoomax_core, make layout-plot.
+
+.. figure:: hoomax_input_layout.png
+
+   Drawn hoomax_input, make layout-plot.
+
+.. figure:: hoomax_bias_layout.png
+
+   Drawn hoomax_bias, make layout-plot.
 
 9. Planted faults
 =================
 
 The sign-off reruns each row named in the next table with a deliberate
 design slip applied to a copy of the project, and requires the row to fail.
-All three were caught in the runs of 2026-12-25, the first two by the
-channel's sign-off and the third by ``signoff run signoff/hoomax_core.toml``.
+A slip in a drawn leaf is applied to its schematic and to its drawing
+script together and built by ``make layout``. All five were caught in the
+``make signoff`` run of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -635,18 +804,26 @@ channel's sign-off and the third by ``signoff run signoff/hoomax_core.toml``.
    * - Slip
      - Row that must fail
      - Result
-   * - fold output device on the INP side with its gate on the cascode
+   * - fold output units on the INP side with their gates on the cascode
        source (tests/faults/fold_gate_on_cascode_source.patch)
      - static_error
-     - 15.0 to 15.9 µA at the five corners
-   * - fold output device on the INN side drawn 84 µm wide in place of
-       80 µm (tests/faults/fold_output_unit_oversized.patch), which moves
-       the model's a2 by +4.9 % and I2dc by +1.56 µA
+     - 15.6 to 16.0 µA at the five corners
+   * - one fold output unit on the INN side drawn with six 5 µm fingers in
+       place of four (tests/faults/fold_output_unit_oversized.patch),
+       which moves the model's a2 by +12.4 % and I2dc by +3.9 µA
      - model_static_error
-     - 1286 to 1409 nA at the five corners
+     - 3139 to 3218 nA at the five corners
    * - missing drain via on XMM2 in the drawn core
        (tests/faults/xmm2_drain_via_missing.patch)
      - LVS of hoomax_core
+     - caught by LVS
+   * - gate of XRAN drawn on INP in the drawn input stage
+       (tests/faults/xran_gate_on_inp.patch)
+     - LVS of hoomax_input
+     - caught by LVS
+   * - drain of XS5 drawn on NN2 in the drawn bias tree
+       (tests/faults/xs5_drain_on_nn2.patch)
+     - LVS of hoomax_bias
      - caught by LVS
 
 10. Open items
@@ -654,16 +831,23 @@ channel's sign-off and the third by ``signoff run signoff/hoomax_core.toml``.
 
 The following items are open or were not run.
 
-- Latch-up is not simulated. In a ±30 µA overload at ss_hot the off
-  steering device's drain diode to its well is forward biased by 0.58 V
-  (design review, finding 2.3).
-- The clamp tail settles slowly after power-up at ss, -40 °C and 3.6 V,
-  through the coupling of XCD (finding 2.2). The start-up row is met.
-- The core draws 221 µA at tt, above the plan's 200 µA line for the core
-  (finding 2.5). The channel's supply row is met.
+- Outside the locked corners, at sf and -40 °C, the replica loop runs out
+  of range and the 1 MHz ratio falls to 0.955 in a review run; the static
+  error there is met. At fs, -40 °C and 3.0 V the headroom of XT1 is
+  0.148 V, and at sf, 125 °C and 3.0 V that of XCB 0.011 V (design review,
+  section 6).
+- Latch-up is not simulated. The steering wells now sit above every node
+  their devices touch, and no junction is forward-biased in the fault and
+  overload benches.
+- The core's supply exceeded the plan's 200 µA line for the core by the
+  clamp and its replica (finding 2.5, 221 µA at tt, measured before the
+  changes of design notes sections 9 and 10 and not since). The channel's
+  supply row is met with 462 µA.
 - Wire resistance is not extracted, and antenna and density rules are not
   checked by the sign-off.
-- hoomax_bias and hoomax_input are not drawn.
 - Mismatch is run at tt only, as the specification gives the offset row.
 - The crossings of the ranges (make crossings) are run outside CI and
   recorded in doc/design_notes.rst, section 6.
+- Power-down (the EN pin), the second matched channel, the channel and the
+  two-channel part drawn whole, and the xschem and Verilog-A views are not
+  built yet.
