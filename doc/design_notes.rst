@@ -403,11 +403,22 @@ ideal bias lines referred to their own rails.
 
 Note that the coupling line binds at its low end: 100 fF at 100 kHz is
 63 nA/V, so the low-frequency rejection, not the high-frequency coupling,
-sets the supply_coupling figure at every corner. With both changes the
-rejection bench gives 28 to 41 nA/V and 44 to 65 fF, worst at ss_cold and
+sets the supply_coupling figure at most corners. With both changes the
+rejection bench gave 28 to 41 nA/V and 44 to 65 fF, worst at ss_cold and
 100 kHz, and the ripple bench 5.7 to 6.8 nA peak to peak. The static error
 fell as well, from 74 to 13 nA at tt, since the max copy no longer loses
 current to MAXN's swing over the input range.
+
+A review run at ±20 µA, which the bench then left out, found 140 fF at
+ss_cold (design review, section 6). There the PMOS mirror devices under
+VBPC, XOO and XOD of the output mirror and the fold outputs, carry 50 µA
+within 37 mV of triode, so their output resistance is low and the
+cascodes above them pass the supply. VBPC is now set lower (XPC at W/L
+1.25 in place of 1.5), which gives 86 fF at ±20 µA at ss_cold, while a
+W/L of 1.1 took the fold-diode cascode XFDCP below the 0.2 V headroom line
+at ff_hot (0.181 V). The bench now holds -20 to +20 µA, and the sign-off
+run gives 35.1 to 54.1 nA/V, 58.9 to 86.1 fF and 5.2 to 5.9 nA peak to
+peak.
 
 10. Fault current and junctions
 ===============================
@@ -420,8 +431,8 @@ nfet each way, W/L 40/1. The excess beyond Idc returns to the other input,
 the lighter input stays at or below 2.5 V (ss_cold, 3.0 V supply), and the
 heavier branch carries about 2 Idc. Inside full scale the inputs differ by
 less than 2 mV, so the clamp's channels pass below 0.1 pA, while its
-junctions leak about 0.65 nA into the substrate from each input at 125 °C,
-the same on both sides (static bench).
+junctions leak 0.30 nA into the substrate from each input at 125 °C as
+drawn, the same on both sides (static bench).
 
 The fault bench also found the drain-to-well junction of the off steering
 device forward-biased by 0.77 V at tt during the fault, and the overload

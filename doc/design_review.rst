@@ -98,14 +98,13 @@ The findings are listed in the next table, serious ones first.
    * - 9
      - CPU time and the planted faults
      - minor
-     - One circuit fault is planted in the fold mirror of the input block
-       and caught by the static bench, and one layout fault in the drawn
-       core is caught by LVS. The fault that moves a model figure comes
-       with the model. The transient benches limit the step to 20 ns at
-       10 kHz and 1 ns at 1 MHz. .ci/run prints the wall time of the
-       sign-off run.
-     - [[fault]] entries fold_gate_on_cascode_source and
-       xmm2_drain_via_missing; the model fault is in signoff/pending
+     - Two circuit faults are planted in the fold mirror of the input
+       block, one caught by the static bench and one by the model's
+       static error, and each drawn leaf carries a layout fault caught by
+       LVS (section 5, finding 21). The transient benches limit the step
+       to 20 ns at 10 kHz and 1 ns at 1 MHz. .ci/run prints the wall time
+       of each sign-off run.
+     - the [[fault]] entries of the four configurations
    * - 10
      - Loop probe on the extracted core
      - minor
@@ -271,8 +270,9 @@ sign-off run of 2026-12-25 with all three leaves extracted.
        peak to peak of ripple. XCD now returns to VSS, and the max copies
        under MAXN sink through one more cascode (design notes section 9).
        Before: 101 nA/V (tt) and 140 nA/V (ss_hot), 568 fF and 677 fF,
-       42 nA and 203 nA of ripple. After: 27.7 to 41.2 nA/V, 44.1 to
-       65.5 fF and 5.6 to 6.8 nA over the five corners, worst at ss_cold.
+       42 nA and 203 nA of ripple. After, with the inputs widened to ±20 µA
+       (section 6, finding 6.2): 35.1 to 54.1 nA/V, 58.9 to 86.1 fF and
+       5.2 to 5.9 nA over the five corners, worst at ss_cold.
      - rejection and ripple benches, project rows supply_rejection,
        supply_coupling and supply_ripple
    * - 18
@@ -317,6 +317,120 @@ sign-off run of 2026-12-25 with all three leaves extracted.
 The minor findings of that round were the dual's supply budget (1200 µA,
 two channels), the CI budget of 15 minutes on 8 cores with the channel's
 rows on hoomax alone, a hand estimate of 7.6 to 8 V at the lighter input
-without a clamp, and EN as a VDD-level input. The budget is met by the CI
-run that the closing record names. The others belong to parts not built
-yet.
+without a clamp, and EN as a VDD-level input. The four configurations run
+at once in CI to keep within the budget (design notes section 11); the
+others belong to parts not built yet.
+
+6. Review of the supply and fault changes
+=========================================
+
+The changes of design notes sections 9 and 10 (XCD on VSS, the shared max
+cascode XMXC on VBNH, the input clamp and the steering wells moved off their
+sources) changed the architecture, so they were read by a fresh reviewer
+with the specification, the plan, the netlists before and after and the
+project's figures, who simulated its own cases with the kit's continuous
+models. The first round read the steering wells on VBNC; a second round,
+by another fresh reviewer, read the move of the wells to VBNH. The findings
+of both, and what was done with each, are listed in the next table.
+"Review run" figures come from the reviewers' own scratch runs, which are
+not kept; the others from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 40 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken, or reason for none
+     - Covered by
+   * - 6.1
+     - Wells on VBNC at sf, -40 °C, 3.0 V: the replica's body effect
+       starves the clamp tail (31 nA), and the off steering device
+       conducts backwards from C, a static error of -1.08 µA at +20 µA
+       (review run)
+     - minor (sf is no locked corner)
+     - The wells moved to VBNH (finding 6.5), which gives -27 nA there.
+       The original wells on their sources gave -0.87 µA in the same case.
+     - review runs; signoff/pending, item skew_corners
+   * - 6.2
+     - Supply coupling at ±20 µA, which the rows did not sample: 88 nA/V
+       at ss_cold, 140 fF at 100 kHz against 100 fF (review run)
+     - minor
+     - The rejection bench now holds -20, -10, 0, +10 and +20 µA. The
+       PMOS mirrors under VBPC ran 37 mV from triode at 50 µA, so VBPC was
+       set lower (XPC at W/L 1.25). The row reads 86.1 fF worst (ss_cold,
+       100 kHz, -20 µA).
+     - rejection bench, project rows supply_rejection and supply_coupling
+   * - 6.3
+     - The headroom bench did not list the new devices XMXC (a cascode)
+       and XHP (a plain source); by hand they kept 0.345 V and 0.334 V
+     - minor
+     - Both are listed now.
+     - headroom bench, project row headroom
+   * - 6.4
+     - The replica loop lost its compensation part and had no probe; a
+       review probe gave 61.6° worst on the extracted core
+     - minor
+     - The loops bench breaks the replica loop at D at -20, 0 and +20 µA,
+       66.1° worst (ff_hot).
+     - loops bench, project row pm_replica
+   * - 6.5
+     - Wells on VBNH at sf and -40 to +10 °C: with 1.2 V of reverse body
+       bias the replica cannot reach its standing current even with VSTR
+       at 0 V, the clamp tail collapses, and the 1 MHz ratio falls to
+       0.955 at -40 °C (review run); the clamp and replica loops do not
+       close there, and XVS leaves saturation
+     - serious (sf is no locked corner)
+     - Not fixed. With the wells on VBNC the same case gives 0.978 but a
+       static error of -1.06 µA, and with the wells on their sources
+       -0.87 µA, so no well level tried meets every row there. The wells
+       stay on VBNH, which meets every row at the five locked corners,
+       holds the static error at sf, -40 °C, keeps the wells off the
+       shared bias line, and cut the simulation time of the sign-off. A
+       fix needs more gate range for the replica at fast NMOS and slow
+       PMOS and is left open.
+     - signoff/pending, item skew_corners
+   * - 6.6
+     - Headroom at fs, -40 °C, 3.0 V (XT1, 0.148 V) and at sf, 125 °C,
+       3.0 V (XCB, 0.011 V), the same with the wells on VBNC (review run)
+     - minor (no locked corner)
+     - Not fixed, not caused by these changes.
+     - signoff/pending, item skew_corners
+   * - 6.7
+     - Trapezoidal integration after the fault's return: i(vo) alternates
+       by ±0.5 µA from step to step, which reads as a 19.9 µs recovery
+       (review run)
+     - minor
+     - The fault bench integrates with Gear (design notes section 10).
+     - fault bench, project row fault_recovery
+
+The first round, with the wells on VBNC, found the following sound.
+Start-up at tt, ss and ff, both temperatures and both supply ends, with
+10 µs, 100 ns and 1 ms ramps: D settles in 9 to 15 µs, the error at 60 µs
+is 16 to 47 nA, and no well is forward-biased by more than 0.12 V. The
+±30 µA overload with 10 and 100 ns edges, the ±100 µA fault with 10 ns to
+1 µs edges and a 100 µA sine fault up to 1 MHz: no steering junction is
+forward-biased by more than 0.14 V, the lighter input stays at or below
+2.51 V, no input falls below -0.03 V, the heavier branch carries twice the
+sink current, and the output recovers within 0.38 to 0.65 µs. Inside full
+scale at 1 MHz the inputs differ by at most 40 mV, so the clamp carries
+pA. A shared VBNC moved a second channel by less than 0.5 nA peak to peak
+while the first ran a full-scale sine.
+
+The second round, with the wells on VBNH, reproduced the project's figures
+at the five corners and found the following sound. At fs at both
+temperatures and supply ends and at sf and 125 °C: 1 MHz ratio at least
+0.988, clamp margin at least 64.3°, replica at least 63.3°, Wilson at least
+51.5°, static error at most 33 nA. VBNH as a node: 36 to 57 kΩ and 0.50 to
+0.62 pF, 4 to 6 mV of ripple for a full-scale 1 MHz sine, 1 nF added to it
+moves the 1 MHz mean by less than 1 nA, and it stays at least 0.56 V above
+A, B and C from -100 to +100 µA at every case run. The supply rows move by
+at most 1.3 nA/V and 2 fF against the wells on VBNC. Start-up at twelve
+corners and crossings: nodes rise at most 68 mV above VBNH and the error at
+60 µs is at most 26 nA. The fault and overload benches at eleven corners
+and crossings: junctions at most 1.3 mV forward, gates at most 3.28 V,
+input margin at least 0.437 V, recovery at most 0.52 µs.
+
+Neither round checked mismatch, power-down, the second channel, or the
+layout's wells and guard rings, and latch-up is not simulated.
