@@ -2,7 +2,6 @@
 # fault.py: +-100 uA transformer fault, device stress and recovery
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,8 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoomax import bench, measure, netlist, probe, raw, stress
-from hoomax.bench import BenchError
+from hoomax import bench, measure, netlist, stress
 
 TOP_FILE = ROOT / "ip" / "hoomax.spice"
 TIMEOUT  = 600
@@ -120,22 +118,11 @@ def figures(plot, channel):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
-    folder       = Path(os.environ["SIGNOFF_DIR"])
-    header       = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist_file = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
-    try:
-        channel = netlist.load_channel(TOP_FILE, netlist_file)
-        plot = bench.run_transient(folder, "fault", deck_text(header, netlist_file, channel), TIMEOUT)
-        lines = figures(plot, channel)
-    except (BenchError, probe.ProbeError, raw.RawFileError, measure.MeasureError) as error:
-        print(f"fault: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(lines))
-    return 0
+def run(folder, header, netlist_file):
+    channel = netlist.load_channel(TOP_FILE, netlist_file)
+    plot = bench.run_transient(folder, "fault", deck_text(header, netlist_file, channel), TIMEOUT)
+    return figures(plot, channel)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.command_main("fault", run))

@@ -2,7 +2,6 @@
 # static.py: DC transfer error and input clamp leakage
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hoomax import bench, measure, netlist, probe, raw, stress
+from hoomax import bench, measure, netlist, raw, stress
 from hoomax.bench import BenchError
 
 TOP_FILE = ROOT / "ip" / "hoomax.spice"
@@ -116,32 +115,21 @@ def figures(plot, clamp, inputs):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
-    folder       = Path(os.environ["SIGNOFF_DIR"])
-    header       = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist_file = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+def run(folder, header, netlist_file):
+    channel = netlist.load_channel(TOP_FILE, netlist_file)
+    clamp = stress.clamp_devices(channel)
+    if not clamp:
+        raise BenchError("no input clamp found between INP and INN of hoomax_input")
+    inputs = {port: channel.ports[port] for port in ("inp", "inn")}
 
-    try:
-        channel = netlist.load_channel(TOP_FILE, netlist_file)
-        clamp = stress.clamp_devices(channel)
-        if not clamp:
-            raise BenchError("no input clamp found between INP and INN of hoomax_input")
-        inputs = {port: channel.ports[port] for port in ("inp", "inn")}
-
-        deck = folder / "static.sp"
-        deck.write_text(deck_text(header, netlist_file, clamp))
-        (folder / "static.raw").unlink(missing_ok=True)
-        log, returncode = bench.run_ngspice(deck, folder / "static.log", TIMEOUT)
-        bench.check_log(log, returncode, deck)
-        plot = raw.read(folder / "static.raw").plot("dc transfer characteristic")
-        lines = figures(plot, clamp, inputs)
-    except (BenchError, probe.ProbeError, raw.RawFileError, measure.MeasureError) as error:
-        print(f"static: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(lines))
-    return 0
+    deck = folder / "static.sp"
+    deck.write_text(deck_text(header, netlist_file, clamp))
+    (folder / "static.raw").unlink(missing_ok=True)
+    log, returncode = bench.run_ngspice(deck, folder / "static.log", TIMEOUT)
+    bench.check_log(log, returncode, deck)
+    plot = raw.read(folder / "static.raw").plot("dc transfer characteristic")
+    return figures(plot, clamp, inputs)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.command_main("static", run))

@@ -2,9 +2,12 @@
 # bench.py: shared parts of the command benches
 # ----------------------------------------------------------------------------
 
+import os
 import subprocess
+import sys
+from pathlib import Path
 
-from hoomax import raw
+from hoomax import measure, probe, raw
 
 
 class BenchError(RuntimeError):
@@ -140,3 +143,26 @@ def run_transient(folder, stem, text, timeout):
     log, returncode = run_ngspice(deck, folder / f"{stem}.log", timeout)
     check_log(log, returncode, deck)
     return raw.read(raw_file).plot("transient analysis")
+
+
+# ----------------------------------------------------------------------------
+# Command bench entry
+# ----------------------------------------------------------------------------
+
+def command_main(name, body):
+    """Run body(folder, header, netlist_file) in a sign-off run and print its lines.
+
+    A failure of the run, the netlist, the raw file or a figure is printed
+    under the bench's name and gives exit code 1, so no figure is printed.
+    """
+    folder       = Path(os.environ["SIGNOFF_DIR"])
+    header       = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist_file = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    try:
+        lines = body(folder, header, netlist_file)
+    except (BenchError, probe.ProbeError, raw.RawFileError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
