@@ -522,7 +522,7 @@ listed below.
   ratios use, with the same figures to 4e-7, the input bench steps by
   1 µA, the fold units lost their fine fingers, the steering wells moved
   to VBNH (which took the core bench from 143000 to 78000 iterations at
-  tt), and the configurations run at once. The settings are the
-  sign-off's and are kept.
+  tt), and the configurations run at once. .ci/run on a clean clone then
+  took 8 min 59 s. The settings are the sign-off's and are kept.
 - Runs of a copied deck by hand gave other figures (203 nA against 208 nA
   of ripple at ss_hot) until the sign-off's .spiceinit was copied too.

@@ -318,8 +318,9 @@ The minor findings of that round were the dual's supply budget (1200 µA,
 two channels), the CI budget of 15 minutes on 8 cores with the channel's
 rows on hoomax alone, a hand estimate of 7.6 to 8 V at the lighter input
 without a clamp, and EN as a VDD-level input. The four configurations run
-at once in CI to keep within the budget (design notes section 11); the
-others belong to parts not built yet.
+at once in CI to keep within the budget (design notes section 11), and
+.ci/run on a clean clone with an empty HOME took 8 min 59 s on 8 cores on
+2026-12-25. The others belong to parts not built yet.
 
 6. Review of the supply and fault changes
 =========================================
