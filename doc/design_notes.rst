@@ -456,12 +456,21 @@ and C at every input and at both fault levels. Two failures followed.
 The wells now sit on VBNH, 2.0 to 2.4 V over the corners and local to each
 channel. It stands at least 0.5 V above A, B and C at every input, the
 steering devices and the replica see the same body effect of 0.7 to 1.1 V,
-and the sf, -40 °C case gives -27 nA. The clamp tail is lower, 2.4 µA at
-ss_cold against 4.3 µA with the wells on their sources, and the 1 MHz ratio
-falls from 0.992 to 0.988 at ss_cold, still inside its row. No junction
-outside the clamp is forward-biased in the fault and overload benches at
-any corner, and during the 10 µs power-up ramp A, B, C, RR and D rise at
-most 64 mV above VBNH (scratch start-up run at ss_cold).
+and the sf, -40 °C case gives -27 nA. No junction outside the clamp is
+forward-biased in the fault and overload benches at any corner, and during
+the 10 µs power-up ramp A, B, C, RR and D rise at most 64 mV above VBNH
+(scratch start-up run at ss_cold).
+
+The larger body effect costs margin at ss_cold. The clamp tail falls to
+2.4 µA (4.3 µA with the wells on their sources, review run), the 1 MHz
+ratio from 0.997 to 0.988 and the crossing charge from 0.044 to 0.108 pC,
+above the plan's 0.08 pC line, against a ``signoff sim`` run of every bench
+with the wells on VBNC on 2026-12-25. The row is still met. A second review
+then found that at sf and -40 °C the replica cannot reach its standing
+current even with VSTR at 0 V, the clamp tail collapses, and the 1 MHz
+ratio falls to 0.955 against 0.97 (review run). This is not fixed. No well
+level tried meets every row there (design review, section 6, finding 6.5),
+and it stands in signoff/pending as skew_corners.
 
 The fault bench met three failures of its own.
 
@@ -526,3 +535,12 @@ listed below.
   took 8 min 59 s. The settings are the sign-off's and are kept.
 - Runs of a copied deck by hand gave other figures (203 nA against 208 nA
   of ripple at ss_hot) until the sign-off's .spiceinit was copied too.
+- The rejection deck first wrote its operating point to a raw file, which
+  the reader refused, because ngspice repeats the first vector as the
+  scale of an operating point. The deck prints those figures instead.
+- The static bench, once a command bench, failed at every corner on its
+  own title line, since the log check refuses any line holding the word
+  "error". The title now reads "DC transfer".
+- Three tests that read the channel's own netlist (the clamp not yet
+  present, XSA's body on A) failed once the circuit changed. They were
+  brought to the clamped channel with the steering wells on VBNH.
