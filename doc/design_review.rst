@@ -187,8 +187,8 @@ the project's own benches with the extracted core, from the sign-off run of
      - XCD is now a MIM capacitor from D to VSS, the rail of XVP's source,
        which was taken for supply rejection (section 5, finding 17). D no
        longer follows the supply up; in a scratch run of the start-up deck
-       with the extracted core it settles by 20 µs at ss_cold, and the
-       output is within 400 nA by 10 µs. The replica loop that XCD
+       with the extracted core, before the wells moved to VBNH, it settled
+       by 20 µs at ss_cold, with the output within 400 nA by 10 µs. The replica loop that XCD
        compensates is probed in the loops bench.
      - startup bench, row startup; loops bench, project row pm_replica
    * - 2.3
