@@ -9,8 +9,9 @@ hoomax turns the AC secondary current of a current transformer into its
 magnitude, Iout = \|Iin\|, for the current-sense channel of a motor-control
 chip. It is built in SKY130 with the 5 V devices (nfet_g5v0d10v5 and
 pfet_g5v0d10v5) and runs from 3.0 to 3.6 V over -40 to 125 °C. Full scale is
-±20 µA, and the static error stays within 400 nA untrimmed, down to the zero
-crossing.
+±20 µA, and with nominal devices the static error stays within 400 nA
+untrimmed, down to the zero crossing (section 5.2). Mismatch adds an error
+of its own; section 5.3 gives the zero-input output over mismatch samples.
 
 The floating transformer secondary drives two regulated-cascode inputs.
 Each input sinks a standing current Idc of about 30 µA, and a PMOS fold
@@ -101,7 +102,7 @@ The ports of the subcircuit hoomax are listed in the next table.
 4. Operating conditions
 =======================
 
-Every figure of this datasheet holds under the conditions of the next
+Every figure of this datasheet was taken under the conditions of the next
 table. They are also the conditions of every testbench.
 
 .. list-table::
@@ -978,11 +979,16 @@ The following items are open or were not run.
   (section 5.7). The static, crossover and start-up rows are run there,
   and at the crossings of the ranges, only by ``make crossings`` outside
   CI (design notes sections 6 and 12).
-- Two rows are met with little to spare outside the locked corners. The
-  supply coupling reads 99.7 fF against 100 fF at fs, 125 °C and 3.0 V on
-  the runs of the VBPC attempts, and the fold cascode keeps 0.209 V at ff,
-  125 °C with high resistors. Both follow the drop across XRPC, which
-  tracks the resistor corner and not the PMOS (design notes section 12.3).
+- The supply coupling (project row, ≤ 100 fF) exceeds 100 fF with slow
+  transistors at 125 °C and 3.0 V when resistors and capacitors are low, a
+  crossing that neither CI nor ``make crossings`` holds. It follows the
+  drop across XRPC, which sets the Vsd of the PMOS mirrors under VBPC,
+  tracks the resistor corner and not the PMOS, and is least with low
+  resistors. Where CI holds the row, it is met with little to spare:
+  99.7 fF at fs, 125 °C and 3.0 V (section 5.7).
+- The headroom row is met with little to spare at ff, 125 °C with high
+  resistors, where the fold cascode keeps 0.209 V, since a larger drop
+  across XRPC takes it from the fold cascode (design notes section 12.3).
 - Latch-up is not simulated. The steering wells sit 0.25 V above the
   replica's balance node, and no junction is forward-biased in the fault
   and overload benches.

@@ -668,7 +668,10 @@ thinnest, are listed in the next table.
      - 0.209 V
      - 99.7 fF
 
-XRPC is now 34 kΩ (0.34 V), which meets both rows with little to spare. The
+XRPC is now 34 kΩ (0.34 V), which meets both rows there with little to
+spare. With low resistors the drop is least, and at ss, 125 °C and 3.0 V
+with low resistors and capacitors the coupling exceeds 100 fF, a crossing
+that neither CI nor ``make crossings`` holds (datasheet section 10). The
 coupling at fs, 125 °C and 3.0 V lies at 100 kHz and -20 µA, and falls as
 the drop grows, while the fold cascode's headroom falls with it. A drop that
 follows the mirrors' Vdsat rather than the resistor corner would give both

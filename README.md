@@ -89,7 +89,7 @@ was given, and the last column names the leaves that were extracted.
 |---|---|---|---|---|---|
 | rectify_tt, 10 kHz half-cycle mean error | ≤ 400 nA | 1.7 nA | 1.7 nA, tt | met | bias, input, core |
 | rectify, same at every corner | ≤ 400 nA | 1.7 nA | 12.8 nA, ff_hot | met | bias, input, core |
-| static_error, DC -20 to +20 µA | ≤ 400 nA | 17.5 nA | 29.5 nA, ff_cold | met | bias, input, core |
+| static_error, DC -20 to +20 µA, nominal devices | ≤ 400 nA | 17.5 nA | 29.5 nA, ff_cold | met | bias, input, core |
 | static_error_stretch | ≤ 200 nA | 17.5 nA | 29.5 nA, ff_cold | met (stretch) | bias, input, core |
 | crossover_positive, crossover_negative | 0.9 to 1.1 | 0.9995 | 0.9964, ff_cold | met | bias, input, core |
 | sine_mean_10k | 12.33 to 13.13 µA | 12.731 µA | 12.745 µA, ff_hot | met | bias, input, core |
@@ -152,7 +152,11 @@ and between 2.8 and 5.6 MHz at the other locked corners. The coupling at
 fs_hot_3v0 meets its limit by 0.3 fF. It follows the drop across XRPC,
 which sets the Vsd of the PMOS mirrors under VBPC and tracks the resistor
 corner, while a larger drop would take the fold cascode below 0.2 V at ff,
-125 °C with high resistors (doc/design_notes.rst, section 12.3). The
+125 °C with high resistors (doc/design_notes.rst, section 12.3). The drop
+is least with low resistors, and the coupling exceeds 100 fF with slow
+transistors at 125 °C and 3.0 V when resistors and capacitors are low, a
+crossing that neither CI nor `make crossings` holds (datasheet section 10,
+signoff/pending). The
 junction rows read 0 V because a junction with its body on its own source
 counts and never reverses. The fault and overload benches also print the
 largest bias across two nets, which stays reversed at every corner
@@ -165,18 +169,20 @@ schematics of all three leaves, outside CI on 2026-12-25: 0.944 µA,
 (datasheet section 5.1). The model's 10 kHz mean is 12.7310 µA at tt
 against 12.7307 µA from the transistors. `make linearity` sweeps the model
 at every corner and recorded a worst static error of 29.3 nA at ff_cold on
-2026-12-25 (doc/linearity.txt). The crossings of the ranges (ss_cold at
-3.6 V, ff_hot at 3.0 V and the passives against the transistors) and the
-static, crossover and start-up rows at the skew corners are run outside CI
-by `make crossings`. Every row of their benches is met there
-(doc/design_notes.rst, sections 6 and 12).
+2026-12-25 (doc/linearity.txt). The static, headroom, loop and start-up
+benches at the crossings of the ranges (ss_cold at 3.6 V, ff_hot at 3.0 V
+and the passives against the transistors) and the static, crossover and
+start-up rows at the skew corners are run outside CI by `make crossings`.
+Every row of their benches is met there (doc/design_notes.rst, sections 6
+and 12).
 
 The five configurations ended SIGNOFF PASS. The two circuit faults were
 caught at every corner by the channel's configuration, and the three
 layout faults by LVS in the configurations of the drawn leaves, each of
 which found zero DRC errors and a matching LVS. signoff/pending holds the
 parts not built yet (power-down, the second channel, the drawn tops and
-the views).
+the views) and the supply coupling at ss, 125 °C, 3.0 V with low passives,
+which no configuration holds.
 The datasheet, doc/datasheet.rst, gives every figure with its minimum,
 typical and maximum over the corners, the model's parameters and its
 agreement with the transistors, and the main curves, which `make plots`
@@ -198,7 +204,7 @@ resistors. It includes no locked file, so its rows restate the
 limits of the channel's own rows. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also holds the rows, cells and faults that are not
-built yet.
+built yet and the figures missed at crossings that no configuration holds.
 
 CI runs the five configurations at once, the channel's at normal priority
 and the others niced behind it, since the channel's rows and then its
