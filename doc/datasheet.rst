@@ -981,7 +981,9 @@ The following items are open or were not run.
   CI (design notes sections 6 and 12).
 - The supply coupling (project row, ≤ 100 fF) exceeds 100 fF with slow
   transistors at 125 °C and 3.0 V when resistors and capacitors are low, a
-  crossing that neither CI nor ``make crossings`` holds. It follows the
+  crossing that neither CI nor ``make crossings`` holds (rejection bench on
+  the crossed-passives configuration of ``make crossings``, all three
+  leaves extracted, run outside CI on 2026-12-25). It follows the
   drop across XRPC, which sets the Vsd of the PMOS mirrors under VBPC,
   tracks the resistor corner and not the PMOS, and is least with low
   resistors. Where CI holds the row, it is met with little to spare:
@@ -1000,5 +1002,6 @@ The following items are open or were not run.
 - Mismatch is run at tt only, as the specification gives the offset row,
   and not at the skew corners.
 - Power-down (the EN pin), the second matched channel, the channel and the
-  two-channel part drawn whole, and the xschem and Verilog-A views are not
-  built yet.
+  two-channel part drawn whole, the xschem and Verilog-A views, and the
+  static error held over mismatch samples (each part's accuracy, not only
+  the nominal one) are not built yet.

@@ -180,8 +180,8 @@ The five configurations ended SIGNOFF PASS. The two circuit faults were
 caught at every corner by the channel's configuration, and the three
 layout faults by LVS in the configurations of the drawn leaves, each of
 which found zero DRC errors and a matching LVS. signoff/pending holds the
-parts not built yet (power-down, the second channel, the drawn tops and
-the views) and the supply coupling at ss, 125 °C, 3.0 V with low passives,
+parts not built yet (power-down, the second channel, the drawn tops, the
+views and the static error over mismatch samples) and the supply coupling at ss, 125 °C, 3.0 V with low passives,
 which no configuration holds.
 The datasheet, doc/datasheet.rst, gives every figure with its minimum,
 typical and maximum over the corners, the model's parameters and its
